@@ -1,0 +1,29 @@
+* Livfold load regulation
+
+.include ../circuits/livfold.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supply and reference
+vsupply supply 0 {vdd}
+rsupply supply vin 1
+vreference reference 0 0.6
+rreference reference vref 10k
+
+* control pins through kit buffers
+venable enable_drive 0 pwl(0 0 1u 0 1.005u {vdd})
+xbuf_en enable_drive 0 0 vin vin en sky130_fd_sc_hd__buf_2
+xbuf_test 0 0 0 vin vin test_on sky130_fd_sc_hd__buf_2
+
+* regulator, 10 uA then 2 mA
+xdut vin vout vref en test_on 0 0 0 0 atb under over 0 livfold
+catb atb 0 1p
+iload vout 0 pwl(0 0 30u 0 31u 10u 140u 10u 150u 2m)
+
+.control
+save v(vout)
+tran 20n 260u
+meas tran vout_light avg v(vout) from=120u to=140u
+meas tran vout_heavy avg v(vout) from=240u to=260u
+let reg_mv = 1000 * abs(vout_light - vout_heavy)
+echo "reg_mv = $&reg_mv"
+.endc

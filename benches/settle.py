@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Start-up settling time"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+BAND = 0.02
+
+
+def read_columns(path):
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
+        if len(values) != 4 or not all(map(math.isfinite, values)):
+            raise ValueError(f"{path}:{number}: expected time vout time en, got {len(values)} values")
+        rows.append(values)
+    if len(rows) < 10:
+        raise ValueError(f"{path}: only {len(rows)} rows, too few for a transient")
+    times = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"{path}: time does not increase")
+    return times, [row[1] for row in rows], [row[3] for row in rows]
+
+
+def rising_edge(times, values):
+    level = 0.5 * values[-1]
+    if values[0] >= level or values[-1] <= 0:
+        raise ValueError("enable never rises")
+    for index in range(1, len(times)):
+        if values[index] >= level > values[index - 1]:
+            share = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise ValueError("enable never rises")
+
+
+def settling_time(times, vout, enable):
+    """Seconds from the enable edge until vout stays within the band around its last sample."""
+    start = rising_edge(times, enable)
+    final = vout[-1]
+    limit = BAND * abs(final)
+    if limit == 0:
+        raise ValueError("the output ends at 0 V")
+
+    # find the last sample outside the band
+    last = max((index for index, value in enumerate(vout) if abs(value - final) > limit), default=None)
+    if last is None or times[last] < start:
+        return 0.0
+
+    # interpolate the return into the band
+    edge = final + limit if vout[last] > final else final - limit
+    share = (vout[last] - edge) / (vout[last] - vout[last + 1])
+    return times[last] + share * (times[last + 1] - times[last]) - start
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
+    print(f"settle: reading {path}")
+    try:
+        times, vout, enable = read_columns(path)
+        settle = settling_time(times, vout, enable)
+    except (OSError, ValueError) as error:
+        print(f"settle: cannot measure: {error}", file=sys.stderr)
+        return 1
+    print(f"settle_us = {settle * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
