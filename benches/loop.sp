@@ -67,5 +67,4 @@ let pm_deg = 180 - lag_loaded
 let pm_noload_deg = 180 - lag_noload
 echo "pm_deg = $&pm_deg"
 echo "pm_noload_deg = $&pm_noload_deg"
-print loaded_db[0] loaded_phase[0] loaded_db[40] loaded_phase[40] loaded_db[80] loaded_phase[80] loaded_db[100] loaded_phase[100] loaded_db[120] loaded_phase[120] loaded_db[140] loaded_phase[140]
 .endc

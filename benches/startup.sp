@@ -22,7 +22,7 @@ catb atb 0 1p
 rload vout 0 {rload}
 
 .control
-save v(vout) v(en) i(v.xdut.xbias.vprobe)
+save v(vout) v(en) @m.xdut.xbias.xp_diode.msky130_fd_pr__pfet_01v8[id]
 tran 10n 62u
 wrdata startup.dat v(vout) v(en)
 
@@ -35,7 +35,7 @@ meas tran time_enable when v(en)=en_half rise=1
 meas tran vout_v avg v(vout) from=57u to=62u
 let bias_from = time_enable + 19.5u
 let bias_to = time_enable + 20.5u
-meas tran bias_a avg i(v.xdut.xbias.vprobe) from=$&bias_from to=$&bias_to
+meas tran bias_a avg @m.xdut.xbias.xp_diode.msky130_fd_pr__pfet_01v8[id] from=$&bias_from to=$&bias_to
 let bias_na = 1e9 * abs(bias_a)
 echo "bias_na = $&bias_na"
 

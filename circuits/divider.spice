@@ -2,8 +2,8 @@
 
 .subckt divider vout vfb vss
 
-* Split each half into four segments of about 300 kOhm. Short segments keep the voltage
-* coefficient term small, which avoids the false operating points of res_xhigh_po.
+* Split each half into four segments of about 300 kOhm, so the voltage coefficient term of
+* res_xhigh_po stays small and gives it no room for a false operating point.
 xr_top1 vout top1 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 xr_top2 top1 top2 vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 xr_top3 top2 top3 vss sky130_fd_pr__res_xhigh_po_0p35 l=40

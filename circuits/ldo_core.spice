@@ -7,24 +7,25 @@ xinv_p enb en vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bias input and mirrors
-* All PMOS units are w=2 l=2 at 0.1 uA, short enough to keep Vsg below 1 V at the slow corner.
+* Every PMOS unit is w=2 l=2 at 0.1 uA, short enough to keep Vsg below 1 V at the slow corner.
 xpb_diode ib ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The kick capacitor pulls the mirror gates down when en rises, because 0.1 uA alone takes
-* about 5 us to discharge them at the slow corner. The diode clamps the kick.
+* Kick the mirror gates down when en rises, because 0.1 uA alone takes about 5 us to discharge
+* them at the slow corner. The diode clamps the kick.
 xc_kick enb ib sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xpb_nref nref_d ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb_diode nref_d nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb_cas1 vcas ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb_cas2 vcas ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb_cas vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb_cas vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.73 V, fold node near 0.25 V
 xc_cas vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ holds vcas while the boost pulls the fold node down
 
 * OTA
 xpt_tail1 tail ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpt_tail2 tail ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpt_tail3 tail ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_ref da vref tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for weak inversion, so the boost threshold stays near 6 mV
+xp_ref da vref tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion even with the start-up boost
 xp_fb vctrl vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* load units w=1 l=4, shared with the start-up detector
 xn_load_a1 da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_load_a2 da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_load_a3 da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -39,8 +40,8 @@ xc_ctrl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 16 pF, keeps the replic
 
 * start-up tail boost
 * The detector (11 load units against 5) compares the reference-side current with 1/2.2 of the
-* whole tail, boost included,
-* so the boost stays at full strength until vfb is within about 10 mV of vref and then stops.
+* whole tail, boost included. The boost therefore stays at full strength until vfb is within
+* about 10 mV of vref, then stops, and cannot hold itself on at balance.
 xp_detect1 detect ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp_detect2 detect ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp_detect3 detect ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -64,8 +65,8 @@ xp_boost_sw tail turn boost_s vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0
 
 * control transistor and replicas
 * MC is 4 units of w=10 l=0.5 at 0.1 uA, which keeps Vsg between 0.6 V (fast, hot) and 1.0 V
-* (slow, cold).
-* The dip replica is 20 times MC and the rise replica equals MC.
+* (slow, cold). The dip replica is 20 times MC and the rise replica equals MC. With the divider
+* they make the MP floor of about 2.7 uA at no load, so no separate floor sink is needed.
 xmc1 fold vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmc2 fold vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmc3 fold vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -155,16 +156,18 @@ xmup2 rise vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=2
 xmup3 rise vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmup4 rise vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* fold node sink
+* fold node sink, MC rest current plus the fold source
 xnf1 fold nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnf2 fold nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fold cascode
-xn_cas pg vcas fold vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide to pass the boost with vcas near 0.7 V
+xn_cas pg vcas fold vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide to pass part of the boost
 
 * dip detector and sink boost
 * The replica current is compared with a 1 uA source. Only the shortfall reaches the excess
-* diode, which is mirrored about 100 times into the fold node, so the boost has no current at rest.
+* diode, which is mirrored into the fold node and onto the pass gate (about 130 times in all), so
+* the boost carries nothing at rest. A stronger boost makes vout climb in overshooting steps at
+* start-up.
 xnd_diode dip_sense dip_sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnd_mirror dip dip_sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpd_src1 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -197,9 +200,9 @@ xn_keep lift nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2
 xp_pullup pg lift vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pass device
-* The gate strap lets a loop testbench open the pass gate for a series probe.
+* The metal strap splits the pass gate, so that the loop testbench can open it for a series probe.
 rgate pg pass sky130_fd_pr__res_generic_m1 w=1 l=1
-xmp vout pass vin vin sky130_fd_pr__pfet_01v8 w=1000 l=0.18 nf=200 ad=150 as=150 pd=1200 ps=1200
+xmp vout pass vin vin sky130_fd_pr__pfet_01v8 w=1000 l=0.18 nf=200 ad=150 as=150 pd=1200 ps=1200 $ 2 mA at Vsg 1.04 V, ss and -20 C
 xc_miller vout pass sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, inner crossover below fp/2 with MC at 0.1 uA
 
 * disable switches
