@@ -1,16 +1,16 @@
-* Livfold load release at 1.8 V input
+* Livfold load release
 
 .include ../circuits/livfold.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* fixed 1.8 V input
-vsupply supply 0 1.8
+* supply and reference
+vsupply supply 0 {vdd}
 rsupply supply vin 1
 vreference reference 0 0.6
 rreference reference vref 10k
 
 * control pins through kit buffers
-venable enable_drive 0 pwl(0 0 1u 0 1.005u 1.8)
+venable enable_drive 0 pwl(0 0 1u 0 1.005u {vdd})
 xbuf_en enable_drive 0 0 vin vin en sky130_fd_sc_hd__buf_2
 xbuf_test 0 0 0 vin vin test_on sky130_fd_sc_hd__buf_2
 
