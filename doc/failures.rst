@@ -3,6 +3,45 @@ Design failures
 
 Each failure met while the first circuit was built, with its cause and the change that fixed it. The runs were schematic simulations with ``signoff sim`` or plain ngspice decks, at the corner named.
 
+Regulator core and bias
+-----------------------
+
+Class-AB paths feeding each other
+   At no load the rise pull-up lifted the pass gate, Cc coupled vout up with it, and that turned the pull-up on harder. Cc went from 20 to 10 pF, the pull-up's gain from 40 to 8, and both detectors now compare replica currents.
+
+Adaptive MC current
+   A share of MC's current that rose with the load raised its Vsg by about 90 mV at 2 mA. The output target then moved with the load, which left a slow 90 mV tail after a step and a 318 mV dip after a release. The adaptation was removed, and MC rests at 0.1 uA at every load.
+
+Boost capped by the cascode
+   The sink boost through the fold cascode stopped near 14 uA, and vcas drooped by 95 mV. The cascode is wider, vcas has a decoupling capacitor, and a second boost device pulls the pass gate directly.
+
+Boost driver on vout
+   The first boost driver was supplied from vout, so it was dead during start-up. The dip detector now works in current mode from vin.
+
+Start-up boost ending early
+   The OTA's tail boost compared an absolute current and stopped 60 to 70 mV short of balance, with the input pair in moderate inversion. It now compares the reference-side current with a fixed share of the whole tail, and the pair is wider.
+
+Bias following vin
+   The bias start-up pull-up leaked at 1.95 V, so the bias current followed vin and the 1 kHz rejection fell to 29 dB at the fast corner. The pull-up is now a stack of three devices, against a pull-down four times stronger.
+
+False operating point in the bias resistor
+   The res_xhigh_po set resistor of the beta multiplier found a false operating point (38 MV on its node) in ``.op`` at 1.5 V and tt. It is now res_high_po.
+
+Slow mirror gates at enable
+   At the slow corner 0.075 uA took about 5 us to discharge some 1.5 pF of mirror gates after enable. A 1 pF capacitor from enb kicks the ib node down, and a diode clamps it.
+
+Pull-up gate without current
+   The pull-up's gate diode carried nothing at rest, so the pull-up did not follow vin. A 0.1 uA keeper now holds the diode on, which also makes the pull-up the fold source.
+
+Narrow keeper
+   A narrow keeper device gave half its planned current, so MC ran at 0.145 uA and the undershoot rose from 148 to 163 mV at tt. The keeper and its diode are now unit-width devices.
+
+Ideal source in the bias
+   A 0 V source inside ``bias`` served only to read the branch current for ``startup.bias_na``. Blocks hold kit devices only, so it was removed, and the start-up bench reads the drain current of the branch's diode device instead.
+
+Model bin of long narrow pfets
+   The pfet_01v8 bin of w=0.42 l=20 has a negative Pclm at the ss corner, and ngspice stops on it unless model checks are off, as they are under signoff. The comparator avoids that bin. The start-up stack of ``bias`` still uses it.
+
 Self-test cells
 ---------------
 
