@@ -83,3 +83,28 @@ Supply in the control block
 
 Regulator lost at one mismatch sample
    With an earlier ``ldo_core``, the tt mismatch sample with seed 3 held vout at 1.359 V through the whole self-test run, with ``ib`` at 0.11 V and vctrl at 0.15 V. The self-test reported status 9 (over at the first leg), as it should. The later core passes that sample.
+
+Limits still missed
+-------------------
+
+These rows stay in ``signoff/pending`` with their best figures. Each attempt is listed with the run that judged it. All are schematic runs with ``signoff sim``.
+
+Start-up at the fast corner with no load (``startup_settling``)
+   Best figure: 59.7 us at -20 C and 28.6 us at 85 C, against at most 20 us. The output does not settle but cycles between 1.15 and 1.32 V every few microseconds. At no load MP is nearly off and the 2.7 uA floor drains Cout at about 30 mV/us. When vout leaves the dead zone, the dip boost (about 130 uA full scale) pulls the pass gate from 1.50 to 1.15 V in 80 ns and throws vout up to 1.32 V. The rise pull-up then holds on until vout is back inside the dead zone, by which time the pass gate sits at about 1.545 V, well above its no-load level of 1.40 V, so MP is cut off. The fold path can move the pass gate only by MC's 0.1 uA, which would take about 10 us, while the floor drains vout out of the dead zone again in 1.3 us. The OTA is not involved, as vctrl stays at 0.36 to 0.38 V.
+
+   1. Half the direct dip boost (``xn_boost_gate`` w=8): 15.3 us at fast and -20 C, but it weakens the step response, whose undershoot already misses at the slow corner. Dropped.
+   2. Half the pull-up mirror (``xn_lift`` w=4): 14.3 us at fast and -20 C, but the release overshoot at tt had only 5 mV of margin left. Dropped.
+   3. Pull-up current limited through a copy of MP (w=20): 13.4 us at fast and -20 C. Dropped for a wider copy.
+   4. The same with a w=50 copy: 10.0 us at fast and -20 C, but the release overshoot rose to 160.9 mV at tt. Dropped.
+   5. A w=150 copy: 13.1 and 10.7 us at fast (-20 and 85 C), release 150.4 mV at tt. Dropped.
+   6. A w=100 copy with the pull-up mirror at 12 times: 13.6 and 11.3 us at fast, release 143.7 mV at tt. Not checked further.
+   7. A w=150 copy with the pull-up mirror at 10 times: start-up met at every corner (worst 19.4 us at slow), but the tt undershoot rose to 151.0 mV, because the copy adds about 15 % to MP's gate capacitance. The loop bench at the slow corner also found no unity crossing, probably because the copy closes a path from the pass gate back to itself that the probe at the strap does not open. Dropped.
+
+   The next step is to bound the dip boost on slow drifts, so that its overshoot cannot reach the rise zone, without slowing its answer to a load step.
+
+Undershoot at the slow corner (``undershoot``)
+   Best figure: 173.9 mV at ss, 1.5 V and -20 C, against at most 150 mV (tt 147.7 mV, fast 145.8 mV). The dip detector takes about 130 ns to act, and the boost devices are weak at ss and -20 C.
+
+   1. The circuit as built: 173.9 mV.
+   2. A stronger boost and a faster detector reached 159 mV in hand runs, but start-up then climbed in overshooting steps. Dropped.
+   3. The pull-up limiter of attempt 7 above raised it to 176.3 mV, as the copy loads the pass gate. Dropped.

@@ -23,7 +23,34 @@ A production tester raises `start` to run the built-in self-test. The sequencer 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff run signoff/livfold.toml` at the three locked corners: tt (1.8 V, 27 C), slow (ss, 1.5 V, -20 C, high resistance and capacitance) and fast (ff, 1.95 V, 85 C, low resistance and capacitance). The typical column is the tt run, and the worst column gives the worst value over every corner, condition and mismatch sample with its place. Rows marked open are listed in `signoff/pending`.
+
+| row | limit | typical | worst | status |
+|---|---|---|---|---|
+| quiescent current, no load, test off | at most 10 uA at tt | 5.25 uA | | met |
+| quiescent current, slow at 85 C (stretch) | at most 6 uA | | 5.02 uA | met |
+| line drop at 2 mA, 1.8 V to 1.5 V input | at most 20 mV | 0.41 mV | 2.23 mV (fast) | met |
+| load regulation, 10 uA to 2 mA | at most 30 mV | 0.12 mV | 2.08 mV (fast) | met |
+| undershoot, 10 uA to 2 mA in 1 us | at most 150 mV | 147.7 mV | 173.9 mV (slow) | open |
+| supply rejection at 1 kHz, 2 mA | at least 35 dB | 50.1 dB | 41.7 dB (fast) | met |
+| supply rejection at 100 kHz, 2 mA (stretch) | at least 20 dB | -0.6 dB | -0.6 dB (tt) | missed |
+| phase margin at 10 uA and 2 mA | at least 45 deg | 61.9 deg (10 uA) | 61.4 deg (slow, 10 uA) | met |
+| phase margin at no load (design figure) | at least 45 deg | 64.3 deg | 63.0 deg (slow) | met |
+| output error at 10 uA, 20 mismatch samples a corner | at most 3 % | 1.74 % | 2.40 % (slow) | met |
+| start-up settling to 2 %, 0 and 2 mA, -20 and 85 C | at most 20 us | 15.8 us (0 A, 85 C) | 59.7 us (fast, 0 A, -20 C) | open |
+| bias branch 20 us after enable | at least 50 nA | 173.9 nA | 151.4 nA (slow, -20 C) | met |
+| settled output after start-up | 1.10 to 1.30 V | 1.192 to 1.211 V | 1.186 V (fast, 2 mA, 85 C) | met |
+| load leg error, 10 uA | at most 25 % | 2.0 % | 11.1 % (slow) | met |
+| load leg error, 0.5 mA | at most 25 % | 2.0 % | 11.0 % (slow) | met |
+| load leg error, 1 mA | at most 25 % | 2.1 % | 11.1 % (slow) | met |
+| load leg error, 1.5 mA | at most 25 % | 2.1 % | 11.1 % (slow) | met |
+| release overshoot, 2 mA to 10 uA in 1 us | at most 150 mV | 144.6 mV | 144.6 mV (tt) | met |
+| release dip after the overshoot | at most 150 mV | 50.9 mV | 58.5 mV (slow) | met |
+| self-test pass, whole circuit at tt | pass | pass | | met |
+| self-test pass, every corner, 3 mismatch samples each | pass | pass | pass in all 9 | met |
+| self-test cycles, start to pass flag | at most 200 | 148 | 148 | met |
+| self-test with the bias held off | fail at leg 1 | fail at leg 1, status 9 | fail at leg 1 at every corner | met |
+| model agreement, sequencer bench, reset test, flow slack and routing | | | | open, not built |
 
 ## Ports
 
