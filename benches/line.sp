@@ -10,7 +10,7 @@ vreference reference 0 0.6
 rreference reference vref 10k
 
 * control pins through kit buffers
-venable enable_drive 0 pwl(0 0 1u 0 1.005u 1.8)
+venable enable_drive 0 pwl(0 0 1u 0 1.005u 1.8 140u 1.8 150u 1.5)
 xbuf_en enable_drive 0 0 vin vin en sky130_fd_sc_hd__buf_2
 xbuf_test 0 0 0 vin vin test_on sky130_fd_sc_hd__buf_2
 

@@ -38,10 +38,4 @@ let bias_to = time_enable + 20.5u
 meas tran bias_a avg @m.xdut.xbias.xp_diode.msky130_fd_pr__pfet_01v8[id] from=$&bias_from to=$&bias_to
 let bias_na = 1e9 * abs(bias_a)
 echo "bias_na = $&bias_na"
-
-* last entry into the 2% band
-let outside = abs(v(vout) - vout_v) - 0.02 * vout_v
-meas tran time_settled when outside=0 fall=last
-let settle_meas_us = 1e6 * (time_settled - time_enable)
-echo "settle_meas_us = $&settle_meas_us"
 .endc

@@ -12,20 +12,20 @@ xpb_diode ib ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 * Kick the mirror gates down when en rises, because 0.1 uA alone takes about 5 us to discharge
 * them at the slow corner. The diode clamps the kick.
 xc_kick enb ib sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xpb_nref nref_d ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb_diode nref_d nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb_cas1 vcas ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_nref nref_d ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.1 uA into the NMOS reference
+xnb_diode nref_d nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference for the l=8 sink units, long to match them at 0.1 uA
+xpb_cas1 vcas ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 0.2 uA into the cascode bias diode
 xpb_cas2 vcas ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb_cas vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.73 V, fold node near 0.25 V
 xc_cas vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ holds vcas while the boost pulls the fold node down
 
 * OTA
-xpt_tail1 tail ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpt_tail1 tail ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three units, a 0.3 uA tail
 xpt_tail2 tail ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpt_tail3 tail ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp_ref da vref tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion even with the start-up boost
 xp_fb vctrl vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* load units w=1 l=4, shared with the start-up detector
+* load units w=1 l=4, five a side, the same units as the start-up detector
 xn_load_a1 da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_load_a2 da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_load_a3 da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -157,7 +157,7 @@ xmup3 rise vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=2
 xmup4 rise vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * fold node sink, MC rest current plus the fold source
-xnf1 fold nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnf1 fold nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 0.2 uA
 xnf2 fold nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fold cascode
@@ -168,7 +168,7 @@ xn_cas pg vcas fold vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80
 * diode, which is mirrored into the fold node and onto the pass gate (about 130 times in all), so
 * the boost carries nothing at rest. A stronger boost makes vout climb in overshooting steps at
 * start-up.
-xnd_diode dip_sense dip_sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnd_diode dip_sense dip_sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one to one with the mirror, so the dip source sees the replica current
 xnd_mirror dip dip_sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpd_src1 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd_src2 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -181,7 +181,7 @@ xpd_src8 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 xpd_src9 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd_src10 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnd_excess dip dip vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_boost fold dip vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn_boost fold dip vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short lvt device, so the boost is fast and strong at ss and cold
 * The cascode passes only about 15 uA with vcas near 0.67 V, so a second boost device pulls the
 * pass gate directly.
 xn_boost_gate pg dip vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -191,12 +191,12 @@ xn_boost_gate pg dip vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=
 * lifts vout through Cc faster than MP can pull it down at no load, and the two class-AB paths
 * then relax against each other. The keeper holds 0.1 uA in the lift diode, so the pull-up is also
 * the 0.1 uA fold source and its gate follows vin, which keeps the supply ripple off the pass gate.
-xnr_rest1 rise nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr_rest1 rise nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 0.2 uA against the replica rest of 0.1 uA, which sets the dead zone
 xnr_rest2 rise nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnr_excess rise rise vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_lift lift rise vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp_lift lift lift vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_keep lift nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_lift lift rise vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 times the excess diode
+xp_lift lift lift vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one to one with the pull-up
+xn_keep lift nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA keeper
 xp_pullup pg lift vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pass device
@@ -206,6 +206,7 @@ xmp vout pass vin vin sky130_fd_pr__pfet_01v8 w=1000 l=0.18 nf=200 ad=150 as=150
 xc_miller vout pass sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, inner crossover below fp/2 with MC at 0.1 uA
 
 * disable switches
+* Minimum size, because they carry no current while the regulator runs.
 xs_vbp ib en vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs_pg pg en vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs_lift lift en vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

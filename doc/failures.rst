@@ -84,6 +84,18 @@ Supply in the control block
 Regulator lost at one mismatch sample
    With an earlier ``ldo_core``, the tt mismatch sample with seed 3 held vout at 1.359 V through the whole self-test run, with ``ib`` at 0.11 V and vctrl at 0.15 V. The self-test reported status 9 (over at the first leg), as it should. The later core passes that sample.
 
+Benches
+-------
+
+Release bench at a fixed supply
+   The first release bench fed vin from a fixed 1.8 V, so every corner ran at the same input and signoff refused the rows. The bench now takes the corner's supply.
+
+Enable above its buffer's supply
+   The line bench lowered vin to 1.5 V while its enable drive stayed at 1.8 V, which put the kit buffer's input 0.3 V above its own supply. The enable drive now follows the input step.
+
+Settling measured twice
+   The start-up bench also computed its settling time with an ngspice measure beside ``settle.py``. A failed measure there would have voided the run, so only ``settle.py`` measures it now.
+
 Limits still missed
 -------------------
 
