@@ -37,11 +37,11 @@ vsense vout legs_top 0
 xlegs legs_top leg0 leg1 leg2 leg3 0 load_legs
 
 * Add the wire loads of livfold
-cw_vfb vfb 0 10f
-cw_ib ib 0 10f
-cw_ib_test ib_test 0 20f
-cw_vref vref 0 20f
-cw_vout vout 0 50f
+cw_vfb vfb 0 30f
+cw_ib ib 0 30f
+cw_ib_test ib_test 0 40f
+cw_vref vref 0 40f
+cw_vout vout 0 250f
 
 * Load the output pins
 catb atb 0 1p

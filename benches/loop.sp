@@ -26,7 +26,9 @@ iprobe 0 xdut.xcore.pg dc 0 ac 0
 
 .control
 * open the strap so that the series probe carries the whole pass-gate current
-alter @r.xdut.xcore.rgate[resistance] = 1e12
+* The strap is the only res_generic_m1 in the design, and the extracted core renumbers it, so its
+* model is altered rather than the instance.
+altermod sky130_fd_pr__res_generic_m1 rsh = 1e12
 
 * probe at the row's load
 op

@@ -31,7 +31,8 @@ meas tran en_final find v(en) at=62u
 let en_half = en_final / 2
 meas tran time_enable when v(en)=en_half rise=1
 
-* settled output and bias branch current 20 us after enable
+* peak and settled output, and bias branch current 20 us after enable
+meas tran peak_v max v(vout) from=0 to=62u
 meas tran vout_v avg v(vout) from=57u to=62u
 let bias_from = time_enable + 19.5u
 let bias_to = time_enable + 20.5u

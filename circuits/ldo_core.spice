@@ -2,9 +2,13 @@
 
 .subckt ldo_core vin vout vref vfb ib en vss
 
-* enable inverter
-xinv_p enb en vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* enable buffer
+* The input inverter is long with a wide pfet, so its threshold sits near vin/2 and an en level
+* below vin costs little crowbar current. Every switch sees enb or en_on at full swing.
+xinv_p enb en vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbuf_p en_on enb vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_n en_on enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bias input and mirrors
 * Every PMOS unit is w=2 l=2 at 0.1 uA, short enough to keep Vsg below 1 V at the slow corner.
@@ -165,9 +169,9 @@ xn_cas pg vcas fold vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80
 
 * dip detector and sink boost
 * The replica current is compared with a 1 uA source. Only the shortfall reaches the excess
-* diode, which is mirrored into the fold node and onto the pass gate (about 130 times in all), so
+* diode, which is mirrored into the fold node and onto the pass gate (about 90 times in all), so
 * the boost carries nothing at rest. A stronger boost makes vout climb in overshooting steps at
-* start-up.
+* start-up, and with the drawn core's wiring it sustains a no-load cycle at the fast corner.
 xnd_diode dip_sense dip_sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one to one with the mirror, so the dip source sees the replica current
 xnd_mirror dip dip_sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpd_src1 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -184,17 +188,17 @@ xnd_excess dip dip vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 p
 xn_boost fold dip vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short lvt device, so the boost is fast and strong at ss and cold
 * The cascode passes only about 15 uA with vcas near 0.67 V, so a second boost device pulls the
 * pass gate directly.
-xn_boost_gate pg dip vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xn_boost_gate pg dip vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the first build's, which cycled at no load once extracted
 
 * rise detector and pass gate pull-up
-* The replica excess over the rise sink is mirrored 8 times onto the pass gate. A stronger pull-up
+* The replica excess over the rise sink is mirrored 4 times onto the pass gate. A stronger pull-up
 * lifts vout through Cc faster than MP can pull it down at no load, and the two class-AB paths
 * then relax against each other. The keeper holds 0.1 uA in the lift diode, so the pull-up is also
 * the 0.1 uA fold source and its gate follows vin, which keeps the supply ripple off the pass gate.
 xnr_rest1 rise nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 0.2 uA against the replica rest of 0.1 uA, which sets the dead zone
 xnr_rest2 rise nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnr_excess rise rise vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_lift lift rise vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 times the excess diode
+xn_lift lift rise vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 times the excess diode
 xp_lift lift lift vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one to one with the pull-up
 xn_keep lift nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA keeper
 xp_pullup pg lift vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -207,10 +211,10 @@ xc_miller vout pass sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, inner crossove
 
 * disable switches
 * Minimum size, because they carry no current while the regulator runs.
-xs_vbp ib en vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_pg pg en vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_lift lift en vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_turn turn en vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_vbp ib en_on vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_pg pg en_on vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs_lift lift en_on vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_turn turn en_on vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs_nref nref_d enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs_cas vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs_ctrl vctrl enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -13,9 +13,11 @@ xwindow vin vout vref ib_test test_on under over vss window
 xmux vin vout atb test_on vss test_mux
 
 * estimated wire loads
-cw_vfb vfb vss 10f
-cw_ib ib vss 10f
-cw_ib_test ib_test vss 20f
-cw_vref vref vss 20f
-cw_vout vout vss 50f
+* vout runs about 600 um over the capacitor array, the legs and the test blocks on wide metal4,
+* and the other nets about 200 um on metal2 between the blocks.
+cw_vfb vfb vss 30f
+cw_ib ib vss 30f
+cw_ib_test ib_test vss 40f
+cw_vref vref vss 40f
+cw_vout vout vss 250f
 .ends livfold

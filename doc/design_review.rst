@@ -1,7 +1,7 @@
 Design review cases
 ===================
 
-The plan was reviewed before any circuit existed, and again later by reading the plan against the specification. Each case below held for the plan. The table gives its severity, the change that answers it and the bench or run that now covers it. A row name refers to ``signoff/livfold.limits.toml`` or to the project rows of ``signoff/livfold.toml``.
+The plan was reviewed before any circuit existed, and again later by reading the plan against the specification. The first build was then reviewed by reading its netlists and rerunning its decks with the waveforms saved, which found the last eight cases of the table. Each case below held for the plan. The table gives its severity, the change that answers it and the bench or run that now covers it. A row name refers to ``signoff/livfold.limits.toml`` or to the project rows of ``signoff/livfold.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -47,3 +47,69 @@ The plan was reviewed before any circuit existed, and again later by reading the
      - high
      - A class-AB pull-up on the pass gate acts when vout rises.
      - ``release`` at every corner (``release_overshoot`` and ``release_dip``).
+   * - At the fast corner and no load, -20 C, vout cycles between 1.15 and 1.32 V every 3.5 us for as long as it is simulated (197 mV peak to peak at 27 C). The dip boost and the rise pull-up fire in turn, and the 0.1 uA fold path cannot re-centre the pass gate between them.
+     - high
+     - The direct dip boost and the pull-up mirror are both halved, which ends the cycle on the extracted core (attempt 15 in ``doc/failures.rst``) at the cost of the release. Seven slope-sensed designs (attempts 8 to 14) removed it too but each broke another row.
+     - ``noload`` at -20, 27 and 85 C, every corner (``noload_ripple``).
+   * - Undershoot at the slow corner is 173.9 mV against at most 150, with 2.3 mV of margin at tt, and the release overshoot has 5.4 mV of margin at tt.
+     - high
+     - Not fixed. The slope-sensed attempts reached 126 to 142 mV on the schematic but lost the release and the recovery. On the extracted core with the halved boosts the undershoot is 200 to 224 mV and the release overshoot 173 to 175 mV.
+     - ``step`` and ``release`` at every corner (``undershoot`` and ``release_overshoot``, both pending).
+   * - Within 30 ns of enable vout peaks at 1.31 to 1.42 V at the fast corner, above the window's 1.30 V threshold, because the dip detector reads the empty output as a full dip.
+     - medium
+     - With the halved boosts the fast corner peaks at 1.28 V, but the slow corner at -20 C now peaks at 1.45 V. A start-up latch that holds the boosts off worked in attempts 9 to 14 but came with the slope-sensed paths.
+     - ``startup`` prints ``peak_v`` at both temperature ends and both loads (``startup_peak``, pending).
+   * - Supply rejection at 100 kHz is -0.6 dB, because MP's output conductance carries the ripple to vout where the loop has no gain left.
+     - medium
+     - Not fixed. It is a stretch row.
+     - ``psr`` at every corner (``supply_rejection_100k``, stretch).
+   * - en drove the disable switches directly, so an en of 1.5 V with vin at 1.8 V left the pfet switch on ``ib`` half on and shut the regulator off under load at the fast corner.
+     - medium
+     - ``ldo_core`` and ``bias`` buffer en with a long inverter whose threshold sits near vin/2, then a second inverter.
+     - ``startup`` and ``iq`` at every corner. An en below vin is not simulated in CI.
+   * - The bias start-up stack (w=0.42 l=20) sits in the pfet bin with a negative Pclm at ss, which runs only with model checks off.
+     - low
+     - Eight w=0.42 l=8 devices in series.
+     - ``startup`` at the slow corner (``startup_bias``).
+   * - vout crosses the capacitor array, MP and the legs, yet carried a 50 fF estimate.
+     - low
+     - The parents' estimates are raised to a floorplan's lengths (vout 250 fF). The core is extracted and carries none.
+     - Every row, on the extracted core.
+   * - ``dc`` with 100 samples at the slow corner ended at 1.49 V in samples 28 and 100 and at 0.83 V in sample 76, with vfb near plus or minus 960 V: res_xhigh_po's voltage coefficient gives the model a false root, and mismatch moves the solver into it.
+     - high
+     - The divider carries a ``.nodeset`` of its nodes at their regulated voltages and stays res_xhigh_po.
+     - ``dc`` with 20 samples a corner (``output_accuracy``) and the 100-sample record of ``make mismatch`` (``doc/mismatch.rst``).
+
+Review of the slope-sensed candidate
+------------------------------------
+
+The candidate of attempt 12 in ``doc/failures.rst`` was given, with the specification and the plan, to a reviewer who had no part in it. The reviewer worked the no-load, step, release and enable cases and the loop at 10 uA by hand from the device sizes and the kit's model cards, and ran no simulation. The candidate was not merged, so each finding is covered by the run that will judge the next candidate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Enable at no load at ss, 1.5 V and -20 C. The rise slope sense is not held off while the latch is set, so it caps the output ramp near 0.08 V/us while the OTA slews vctrl to about 1.0 V. MC is off when the latch clears, the slump sense reads a full shortfall and vout climbs toward vin.
+     - high
+     - Clamp vctrl to a copy of MC while the latch is set, and clear the latch on an MC copy that conducts. Attempt 14 tried the clamp and a tracking copy; vctrl still left the latch about 0.25 V low.
+     - ``startup`` at the slow corner and -20 C with no load (``startup_settling``, ``startup_peak``).
+   * - Enable again within about 100 us of a disable. vout is still near 0.6 to 0.9 V and ``turn`` is held at vin, so the latch clears before the bias starts and the start-up pull-down never runs.
+     - medium
+     - Clear the latch only after the OTA detector has been high once.
+     - No bench covers a quick re-enable yet. A start-up case with en low for about 10 us is to be added with the next candidate.
+   * - Release at tt. The slope pull-up gives nothing below 67 mV/us, and the one-to-one level pull-up is about eight times weaker than the present core's, so about 130 mV of overshoot follows from the budget alone.
+     - medium
+     - A strong level pull-up bounded at MP's no-load gate level, or a lower slope threshold. Attempt 13 bounded it through a copy of MP and reached 195 mV.
+     - ``release`` at every corner (``release_overshoot``).
+   * - Enable at ff and 85 C. Nothing holds the latch node high once en is up, and about 10 fF of off devices droop it by 0.1 V/us at 1 nA of leakage.
+     - low
+     - A weak pfet keeper gated by the latch's inverse, added in attempts 13 and 14.
+     - ``startup`` at the fast corner and 85 C.
+   * - The phase margin at tt fell from 62 to 21 degrees. With every class-AB path starved, a linear model of the loop gives about 56 degrees for the present core and 58 for the candidate, so some path conducts at rest. The suspect is the slope-dip mirror (w=2 l=0.5), whose bin has the largest DIBL coefficient of the devices used.
+     - medium
+     - Check the rest current of the excess diodes in the loop bench. Attempts 13 and 14, without the slump sense, measured 57.7 to 62.6 degrees.
+     - ``loop`` at 10 uA and 2 mA, every corner (``phase_margin``).

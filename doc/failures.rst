@@ -42,6 +42,18 @@ Ideal source in the bias
 Model bin of long narrow pfets
    The pfet_01v8 bin of w=0.42 l=20 has a negative Pclm at the ss corner, and ngspice stops on it unless model checks are off, as they are under signoff. The comparator avoids that bin. The start-up stack of ``bias`` still uses it.
 
+Enable below vin
+   With vin at 1.8 V and en at 1.5 V at the fast corner, the pfet disable switch on ``ib`` (Vsg 0.3 V) overpowered the 0.1 uA bias and shut the regulator off under load. Both ``ldo_core`` and ``bias`` now buffer en with a long inverter whose threshold sits near vin/2, followed by a second inverter, so every switch sees a full swing.
+
+Start-up stack in a bad model bin
+   The three w=0.42 l=20 pfets of the bias start-up stack use the bin with a negative Pclm at ss, which ngspice accepts only with model checks off. The stack is now eight w=0.42 l=8 devices in series.
+
+Divider at a false operating point
+   ``dc`` with 100 mismatch samples at the slow corner ended at 1.49 V in samples 28 and 100 and at 0.83 V in sample 76, with vfb near plus or minus 960 V from the first operating point on. The voltage coefficient of res_xhigh_po makes each segment's body resistance negative near 280 V, and mismatch moved the solver into that root. A ``.nodeset`` of the string at its regulated voltages brought those samples back (0.93 %, 1.08 % and 0.88 %), but a candidate core later fell into the same root at the slow corner with no mismatch at all, with the ``.nodeset`` at the regulated voltages and also at 0 V. Each node of the string now has a small pw2nd junction to vss, which holds it between -0.6 V and the junction's 11.7 V breakdown, where every segment stays positive. ``doc/mismatch.rst`` holds the 100-sample record.
+
+Loop probe on the extracted core
+   The loop bench opened the pass-gate strap with ``alter`` on the instance ``rgate``, which the extracted core renumbers, so every loop run failed on the drawn core. The bench now opens it with ``altermod`` on the res_generic_m1 model, of which the strap is the only instance.
+
 Self-test cells
 ---------------
 
@@ -112,7 +124,7 @@ Start-up at the fast corner with no load (``startup_settling``)
    6. A w=100 copy with the pull-up mirror at 12 times: 13.6 and 11.3 us at fast, release 143.7 mV at tt. Not checked further.
    7. A w=150 copy with the pull-up mirror at 10 times: start-up met at every corner (worst 19.4 us at slow), but the tt undershoot rose to 151.0 mV, because the copy adds about 15 % to MP's gate capacitance. The loop bench at the slow corner also found no unity crossing, probably because the copy closes a path from the pass gate back to itself that the probe at the strap does not open. Dropped.
 
-   The next step is to bound the dip boost on slow drifts, so that its overshoot cannot reach the rise zone, without slowing its answer to a load step.
+   The next step is to bound the dip boost on slow drifts, so that its overshoot cannot reach the rise zone, without slowing its answer to a load step. Attempts 8 to 14 below tried that with slope-sensed boosts.
 
 Undershoot at the slow corner (``undershoot``)
    Best figure: 173.9 mV at ss, 1.5 V and -20 C, against at most 150 mV (tt 147.7 mV, fast 145.8 mV). The dip detector takes about 130 ns to act, and the boost devices are weak at ss and -20 C.
@@ -120,3 +132,22 @@ Undershoot at the slow corner (``undershoot``)
    1. The circuit as built: 173.9 mV.
    2. A stronger boost and a faster detector reached 159 mV in hand runs, but start-up then climbed in overshooting steps. Dropped.
    3. The pull-up limiter of attempt 7 above raised it to 176.3 mV, as the copy loads the pass gate. Dropped.
+
+Slope-sensed class-AB paths (``noload_ripple``, ``startup_peak``, ``startup_settling``, ``undershoot``)
+   The core still carries the level-sensed dip and rise detectors of the first build. On the schematic the no-load limit cycle reads 174 mV at the fast corner and -20 C and 197 mV at 27 C, and the start-up peak reaches 1.32 V at the fast corner with no load. Seven attempts replaced the detectors with senses that answer the slope of vout through a MIM coupling capacitor into the source of a common-gate device. Each was run with plain ngspice decks built from the benches at one corner each (schematic, typical passives at the named process, supply and temperature). None met every row, so none was merged.
+
+   8. Slope senses of 1 pF for dip and rise, thresholds 0.1 uA above a 0.1 uA rest, a 1.8 uA MP floor sink and a start-up pull-down gated by the OTA detector. No-load ripple at the fast corner and -20 C fell to 1.0 mV and the undershoot to 137.0 mV at tt and 160.9 mV at the slow corner. The start-up at the slow corner and -20 C had not settled after 60 us (1.35 V with 2 mA), because the long floor and pull-down devices on the l=8 reference slowed its start to about 15 us while the OTA wound vctrl up to 0.65 V.
+   9. A short reference for the floor and the pull-down, and a latch that holds the boosts off until the first start-up ends. No-load ripple 0.1 to 0.5 mV at the fast corner and start-up peaks 1.22 to 1.33 V, but the release overshoot rose to 217 mV at tt and 282 mV at the slow corner, since vout rises at only 0.2 to 0.5 V/us during a 1 us release, and the undershoot rose to 206 mV at the slow corner.
+   10. Senses of 3 pF with a 0.3 uA threshold and a 16 times pull-up. No-load ripple under 1 mV at the fast corner and undershoot 132.8, 143.8 and 130.3 mV (tt, slow, fast), but after a step vout recovers at only about 10 mV/us (0.1 uA of fold current into the 10 pF Cc) while the OTA winds vctrl up, so ``load_regulation`` read 185 mV and ``line_drop`` 159 mV at the slow corner, and the release overshoot was 197 to 289 mV.
+   11. A level rise sense added at 8 and at 4 times. Release 156 to 184 mV, but a no-load cycle of 252 and 85 mV at the fast corner and 27 C.
+   12. A level slump sense (a copy of MC against 0.05 uA) pulling the pass gate at up to 2 and then 0.5 uA. Load regulation and line drop back to 0.3 to 2.9 mV and undershoot 126 to 139 mV, but no-load cycles of 121 to 143 mV returned, the phase margin at tt fell to 21 degrees, the release overshoot was 191 to 225 mV and the start-up peak 1.46 V.
+
+   13. Both level boosts fed through copies of MP (w=50 and w=10 at l=0.18), so that a pull-up or a recovery pull-down can be strong only while MP carries a large current and fades near the no-load floor. Phase margin 57.7 to 62.6 degrees, no-load ripple 0.3 to 11.1 mV at the fast corner, undershoot 131.7 and 134.6 mV (fast, tt), but the release overshoot stayed at 195 to 203 mV, and at the slow corner and -20 C the regulator settled with vout near 0.1 V (the divider's false operating point, see above).
+   14. A start-up that hangs vctrl from a diode-connected copy of MC, and a clamp on vctrl while the latch is set. Start-up peaks 1.24 to 1.28 V, undershoot 131.5 to 142.3 mV, phase margin 57.9 to 62.0 degrees, load regulation 2.1 and 4.4 mV, but vctrl still left the latch about 0.25 V low, the level rise sense then pulled vout down to 1.12 V and the OTA recovered with a slow overshoot to 1.34 V, so ``output_accuracy`` read 4.9 % at tt and 6.9 % at the slow corner and the no-load record at the slow corner and -20 C swung 72 mV. The release overshoot was 170 to 191 mV. Holding the OTA tail boost and tying vctrl to the copy with a 0.4 uA sink made it worse (vout stuck at vin at no load).
+
+   Each level-sensed boost that is strong enough to recover a step or a release forms a relaxation pair with another path at no load, and each slope-sensed boost alone leaves the recovery slew-limited by the fold current into Cc. Attempts 13 and 14 showed that load-scaled level paths remove the no-load cycle without costing the phase margin. What remains open is the release, which needs a pull-up that acts within about 100 ns of the load edge, and a start-up that hands the OTA a vctrl already within a few millivolts of its settled level. ``doc/design_review.rst`` keeps the review of this candidate.
+
+Drawn core with the first build's boosts (``output_accuracy``, ``self_test``, ``release_overshoot``)
+   Once ``ldo_core`` was drawn and extracted, its wiring added about 1 pF to the pass gate, 0.5 pF of it to vout, and 0.2 pF to the dip sense node. With the first build's boost strengths the no-load cycle then reached 253 mV at the fast corner and 85 C and reached down to 10 uA, so ``output_accuracy`` read up to 5.0 % in 6 of the 20 fast samples and ``self_test`` failed in one fast sample. The undershoot rose to 214 mV at tt and 318 mV at the fast corner, and the release overshoot to 155 mV at tt and 163 mV at the slow corner (``signoff run`` on the extracted core).
+
+   15. The direct dip boost (``xn_boost_gate``) and the pull-up mirror (``xn_lift``) were both halved, which attempts 1 and 2 had each tried alone on the schematic. On the extracted core the fast corner no longer cycles (``noload_ripple`` 0.04 to 0.35 mV), and ``self_test``, the fast start-up and its peak are met again. The undershoot is 200 to 224 mV and the release overshoot 173 to 175 mV, and at the slow corner and -20 C the start-up now peaks at 1.45 V and takes 55 us with 2 mA. This is the core as built.

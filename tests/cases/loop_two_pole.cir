@@ -2,8 +2,11 @@
 
 .param gain=1000 first_pole=1k second_pole=1meg
 
+* the strap as in ldo_core, on a model of the same name
+.model sky130_fd_pr__res_generic_m1 r rsh=1
+
 .subckt known_core unused
-rgate pg pass 1
+rgate pg pass sky130_fd_pr__res_generic_m1 w=1 l=1
 
 * inverting first stage with its pole
 gfirst stage 0 pass 0 1m

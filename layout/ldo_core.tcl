@@ -1,0 +1,795 @@
+# ldo_core layout
+
+# Device lists, one per group of circuits/ldo_core.spice
+# name model w l fingers drain gate source (p devices sit in vin wells, n devices on vss)
+
+set enable_inverter {
+    {xinv_p pfet 2 1 1 enb en vin}
+    {xinv_n nfet 0.5 1 1 enb en vss}
+    {xbuf_p pfet 1 0.15 1 en_on enb vin}
+    {xbuf_n nfet 0.5 0.15 1 en_on enb vss}
+}
+
+set bias_mirrors {
+    {xpb_diode pfet 2 2 1 ib ib vin}
+    {xpb_nref pfet 2 2 1 nref_d ib vin}
+    {xnb_diode nfet 1 8 1 nref_d nref_d vss}
+    {xpb_cas1 pfet 2 2 1 vcas ib vin}
+    {xpb_cas2 pfet 2 2 1 vcas ib vin}
+    {xnb_cas nfet 0.42 8 1 vcas vcas vss}
+}
+
+set ota_tail {
+    {xpt_tail1 pfet 2 2 1 tail ib vin}
+    {xpt_tail2 pfet 2 2 1 tail ib vin}
+    {xpt_tail3 pfet 2 2 1 tail ib vin}
+}
+
+set startup_boost {
+    {xp_detect1 pfet 2 2 1 detect ib vin}
+    {xp_detect2 pfet 2 2 1 detect ib vin}
+    {xp_detect3 pfet 2 2 1 detect ib vin}
+    {xp_detect_src pfet 24 2 12 detect_s ib vin}
+    {xp_detect_sw pfet 1 0.5 1 detect turn detect_s}
+    {xn_detect1 nfet 1 4 1 detect da vss}
+    {xn_detect2 nfet 1 4 1 detect da vss}
+    {xn_detect3 nfet 1 4 1 detect da vss}
+    {xn_detect4 nfet 1 4 1 detect da vss}
+    {xn_detect5 nfet 1 4 1 detect da vss}
+    {xn_detect6 nfet 1 4 1 detect da vss}
+    {xn_detect7 nfet 1 4 1 detect da vss}
+    {xn_detect8 nfet 1 4 1 detect da vss}
+    {xn_detect9 nfet 1 4 1 detect da vss}
+    {xn_detect10 nfet 1 4 1 detect da vss}
+    {xn_detect11 nfet 1 4 1 detect da vss}
+    {xp_turn pfet 2 2 1 turn ib vin}
+    {xn_turn nfet 1 1 1 turn detect vss}
+    {xp_boost_src pfet 24 2 12 boost_s ib vin}
+    {xp_boost_sw pfet 1 0.5 1 tail turn boost_s}
+}
+
+set fold_sink {
+    {xnf1 nfet 1 8 1 fold nref_d vss}
+    {xnf2 nfet 1 8 1 fold nref_d vss}
+    {xn_cas nfet 40 0.5 20 pg vcas fold}
+}
+
+set dip_boost {
+    {xnd_diode nfet 8 2 4 dip_sense dip_sense vss}
+    {xnd_mirror nfet 8 2 4 dip dip_sense vss}
+    {xpd_src1 pfet 2 2 1 dip ib vin}
+    {xpd_src2 pfet 2 2 1 dip ib vin}
+    {xpd_src3 pfet 2 2 1 dip ib vin}
+    {xpd_src4 pfet 2 2 1 dip ib vin}
+    {xpd_src5 pfet 2 2 1 dip ib vin}
+    {xpd_src6 pfet 2 2 1 dip ib vin}
+    {xpd_src7 pfet 2 2 1 dip ib vin}
+    {xpd_src8 pfet 2 2 1 dip ib vin}
+    {xpd_src9 pfet 2 2 1 dip ib vin}
+    {xpd_src10 pfet 2 2 1 dip ib vin}
+    {xnd_excess nfet_lvt 1 1 1 dip dip vss}
+    {xn_boost nfet_lvt 5 0.15 2 fold dip vss}
+    {xn_boost_gate nfet_lvt 8 0.15 4 pg dip vss}
+}
+
+set rise_pullup {
+    {xnr_rest1 nfet 1 8 1 rise nref_d vss}
+    {xnr_rest2 nfet 1 8 1 rise nref_d vss}
+    {xnr_excess nfet 1 1 1 rise rise vss}
+    {xn_lift nfet 4 1 2 lift rise vss}
+    {xp_lift pfet 2 0.5 1 lift lift vin}
+    {xn_keep nfet 1 8 1 lift nref_d vss}
+    {xp_pullup pfet 2 0.5 1 pg lift vin}
+}
+
+set disable_switches {
+    {xs_vbp pfet 1 0.15 1 ib en_on vin}
+    {xs_pg pfet 4 0.15 2 pg en_on vin}
+    {xs_lift pfet 1 0.15 1 lift en_on vin}
+    {xs_turn pfet 1 0.15 1 turn en_on vin}
+    {xs_nref nfet 1 0.15 1 nref_d enb vss}
+    {xs_cas nfet 1 0.15 1 vcas enb vss}
+    {xs_ctrl nfet 1 0.15 1 vctrl enb vss}
+    {xs_dip nfet 1 0.15 1 dip enb vss}
+}
+
+# OTA pair and loads, interdigitated with dummies
+# Each side is name drain gate. The unit gives model w l, fingers per side, common source and body.
+set ota_pair {{xp_ref da vref} {xp_fb vctrl vfb}}
+set ota_pair_unit {pfet_lvt 5 1 8 tail tail}
+set ota_loads {{xn_load_a da da} {xn_load_b vctrl da}}
+set ota_loads_unit {nfet 1 4 5 vss vss}
+
+# MC and its replicas in one array
+# Each group is name count drain. The unit gives model w l, gate, source and body.
+set control_array {
+    {xmc 4 fold}
+    {xmdn 80 dip_sense}
+    {xmup 4 rise}
+}
+set control_unit {pfet 10 0.5 vctrl vout vout}
+
+# Pass device, in two finger strips
+# name w l total fingers drain gate source strips
+set pass_device {xmp 1000 0.18 200 vout pass vin 2}
+
+# Metal strap between pg and pass, drawn as the kit's res_generic_m1
+set gate_strap {rgate pg pass 1 1}
+
+# MIM capacitors, in units of at most 30 um a side
+# Unit areas keep the schematic's area within 0.05 %, and the upper shelf no taller than xc_ctrl.
+# name top bottom unit_w unit_l columns rows shelf
+set capacitors {
+    {xc_ctrl vctrl vss 30 30 3 3 0}
+    {xc_miller vout pass 23.335 23.335 3 3 0}
+    {xc_kick enb ib 22 11 2 1 1}
+    {xc_cas vcas vss 19.7 13 1 1 1}
+}
+
+set ports {vin vout vref vfb ib en vss}
+set wide_nets {vin vout vss}
+
+# Output folder
+set outdir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $outdir/cells
+cd $outdir
+addpath cells
+puts "ldo_core: drawing into [pwd]"
+
+namespace path {::tcl::mathop ::tcl::mathfunc}
+snap internal
+
+# Grid and paint helpers
+proc grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc via1_at {x y} {
+    rect via1 [- $x 0.13] [- $y 0.13] [+ $x 0.13] [+ $y 0.13]
+    rect m1 [- $x 0.13] [- $y 0.18] [+ $x 0.13] [+ $y 0.18]
+    rect m2 [- $x 0.18] [- $y 0.16] [+ $x 0.18] [+ $y 0.16]
+}
+
+proc via2_at {x1 x2 y half} {
+    set cut [max 0.14 [- $half 0.05]]
+    rect via2 [+ $x1 0.1] [- $y $cut] [- $x2 0.1] [+ $y $cut]
+    rect m2 [+ $x1 0.1] [- $y $cut 0.05] [- $x2 0.1] [+ $y $cut 0.05]
+}
+
+proc via3_at {x1 x2 y1 y2} {
+    rect via3 [+ $x1 0.1] [+ $y1 0.05] [- $x2 0.1] [- $y2 0.05]
+}
+
+# Read the rectangles of a saved cell, by layer, in um
+proc read_cell {name} {
+    set layers [dict create]
+    set layer ""
+    set unit 0.01
+    set handle [open cells/$name.mag]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {set unit [expr {0.01 * $num / $den}]}
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list [* $x1 $unit] [* $y1 $unit] [* $x2 $unit] [* $y2 $unit]]
+        }
+    }
+    close $handle
+    return $layers
+}
+
+# Generate each device cell once
+set models [dict create \
+    pfet {sky130_fd_pr__pfet_01v8 pdiffc pmos} \
+    pfet_lvt {sky130_fd_pr__pfet_01v8_lvt pdiffc pmoslvt} \
+    nfet {sky130_fd_pr__nfet_01v8 ndiffc nmos} \
+    nfet_lvt {sky130_fd_pr__nfet_01v8_lvt ndiffc nmoslvt}]
+set made [dict create]
+
+proc mos_cell {model w l fingers} {
+    global models made
+    set name [string map {. p} "ldo_${model}_w${w}_l${l}_f${fingers}"]
+    if {[dict exists $made $name]} {return $name}
+    lassign [dict get $models $model] device contact gate
+    load $name -silent
+    box values 0 0 0 0
+    sky130::${device}_draw [dict create w $w l $l m 1 nf $fingers guard 0 topc 0 botc 0 \
+        poverlap 0 doverlap 1 viasrc 100 viadrn 100 viagate 0 min_allc 0 \
+        diffcov 100 polycov 100 full_metal 1 lmin 0.15 wmin 0.42]
+    save cells/$name
+    set shapes [read_cell $name]
+    set columns [lsort -real [lmap box [dict get $shapes $contact] {expr {([lindex $box 0] + [lindex $box 2]) / 2.0}}]]
+    set gates [lsort -real -index 0 [lmap box [dict get $shapes $gate] {list [lindex $box 0] [lindex $box 2]}]]
+    set bottom [expr {[lindex [lindex [dict get $shapes $contact] 0] 1] - 0.06}]
+    dict set made $name [dict create columns $columns gates $gates bottom $bottom height $w]
+    return $name
+}
+
+proc mim_cell {w l} {
+    global made
+    set name [string map {. p} "ldo_mim_w${w}_l${l}"]
+    if {[dict exists $made $name]} {return $name}
+    load $name -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [dict create w $w l $l nx 1 ny 1]]
+    save cells/$name
+    set shapes [read_cell $name]
+    set plate [lindex [dict get $shapes mimcapcontact] 0]
+    set contact [lindex [dict get $shapes via3] 0]
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach box [dict get $shapes metal3] {
+        lassign $box a b c d
+        set x1 [min $x1 $a]; set y1 [min $y1 $b]; set x2 [max $x2 $c]; set y2 [max $y2 $d]
+    }
+    dict set made $name [dict create plate $plate contact $contact bbox [list $x1 $y1 $x2 $y2]]
+    return $name
+}
+
+proc strap_cell {w l} {
+    global made
+    set name [string map {. p} "ldo_strap_w${w}_l${l}"]
+    if {[dict exists $made $name]} {return $name}
+    load $name -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__res_generic_m1_draw [dict merge [sky130::sky130_fd_pr__res_generic_m1_defaults] \
+        [dict create w $w l $l]]
+    save cells/$name
+    set pads [lsort -real -index 1 [dict get [read_cell $name] metal1]]
+    dict set made $name [dict create pads $pads]
+    return $name
+}
+
+# Capacitor units, and a row width that matches the shelf of arrays
+set cap_cells [dict create]
+set row_width 0.0
+foreach cap $capacitors {
+    lassign $cap name top bottom w l columns count
+    set cell [mim_cell $w $l]
+    dict set cap_cells $name $cell
+    lassign [dict get $made $cell bbox] bx1 by1 bx2 by2
+    if {[lindex $cap 7] == 0} {
+        set row_width [+ $row_width [* $columns [+ [- $bx2 $bx1] 1.6]] 1.4]
+    }
+}
+
+# Gate bar beside a diffusion edge, on the side that direction points to
+proc gate_bar {g1 g2 edge direction} {
+    set near [+ $edge [* $direction 0.08]]
+    set far [+ $edge [* $direction 0.50]]
+    set inner [+ $edge [* $direction 0.25]]
+    set outer [+ $edge [* $direction 0.42]]
+    rect poly $g1 [min $near $far] $g2 [max $near $far]
+    rect pc [+ $g1 0.06] [min $inner $outer] [- $g2 0.06] [max $inner $outer]
+    rect li [- $g1 0.02] [min $inner $outer] [+ $g2 0.02] [max $inner $outer]
+    rect mcon [+ $g1 0.06] [min $inner $outer] [- $g2 0.06] [max $inner $outer]
+    set near [+ $edge [* $direction 0.19]]
+    set far [+ $edge [* $direction 0.48]]
+    rect m1 [+ $g1 0.03] [min $near $far] [- $g2 0.03] [max $near $far]
+}
+
+# Build the items of each row
+# An item is a strip of fingers with a net for each column and each gate, and its gate feed points.
+proc device_item {device} {
+    lassign $device name model w l fingers drain gate source
+    set cell [mos_cell $model [expr {$w / double($fingers)}] $l $fingers]
+    set columns {}
+    for {set j 0} {$j <= $fingers} {incr j} {
+        lappend columns [expr {$j % 2 ? $drain : $source}]
+    }
+    return [dict create kind mos cell $cell columns $columns gates [lrepeat $fingers $gate] feeds {0.5}]
+}
+
+proc pair_item {pair unit} {
+    lassign $unit model w l count source
+    lassign $pair first second
+    if {$count % 2 == 0} {
+        # With an even count the sources sit at both ends and each drain serves two fingers, ABBA
+        set columns [list $source]
+        set gates {}
+        for {set k 0} {$k < $count} {incr k} {
+            set side [expr {($k % 4 == 0 || $k % 4 == 3) ? $first : $second}]
+            lappend columns [lindex $side 1] $source
+            lappend gates [lindex $side 2] [lindex $side 2]
+        }
+    } else {
+        # With an odd count the drains sit at both ends and the sides alternate
+        set columns {}
+        set gates {}
+        for {set k 0} {$k <= $count} {incr k} {
+            set side [expr {$k % 2 ? $second : $first}]
+            lappend columns [lindex $side 1]
+            if {$k < $count} {
+                lappend columns $source
+                set next [expr {$k % 2 ? $first : $second}]
+                lappend gates [lindex $side 2] [lindex $next 2]
+            }
+        }
+    }
+    return [with_dummies $model $w $l $columns $gates]
+}
+
+# Dummies at both ends take the net of the end column on every terminal
+proc with_dummies {model w l columns gates} {
+    set left [lindex $columns 0]
+    set right [lindex $columns end]
+    set columns [list $left {*}$columns $right]
+    set gates [list $left {*}$gates $right]
+    set cell [mos_cell $model $w $l [llength $gates]]
+    return [dict create kind mos cell $cell columns $columns gates $gates feeds {0.5}]
+}
+
+proc array_item {groups unit} {
+    lassign $unit model w l gate source
+    set total 0
+    set singles {}
+    foreach group $groups {
+        lassign $group name count drain
+        incr total [/ $count 2]
+        if {$count % 2} {lappend singles $drain}
+    }
+    # An odd count leaves one finger, which goes to an end of the array with its drain outermost
+    if {[llength $singles] > 2} {error "only two groups of the matched array can have an odd count"}
+
+    # Place shared drain columns from the middle outwards, MC first, then by size
+    set slots [lsort -real -index 1 [lmap k [lseq $total] {list $k [abs [- $k [/ [- $total 1] 2.0]]]}]]
+    set first [lrange $groups 0 0]
+    set rest [lsort -integer -index 1 [lrange $groups 1 end]]
+    set drains [lrepeat $total ""]
+    set slot 0
+    foreach group [concat $first $rest] {
+        lassign $group name count drain
+        for {set k 0} {$k < $count / 2} {incr k} {
+            lset drains [lindex $slots $slot 0] $drain
+            incr slot
+        }
+    }
+    set columns [list $source]
+    set gates {}
+    foreach drain $drains {
+        lappend columns $drain $source
+        lappend gates $gate $gate
+    }
+    if {[llength $singles] > 0} {
+        set columns [list [lindex $singles 0] {*}$columns]
+        lappend gates $gate
+    }
+    if {[llength $singles] > 1} {
+        lappend columns [lindex $singles 1]
+        lappend gates $gate
+    }
+    return [with_dummies $model $w $l $columns $gates]
+}
+
+proc lseq {count} {
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {lappend values $k}
+    return $values
+}
+
+proc pass_items {device} {
+    lassign $device name w l fingers drain gate source strips
+    set each [/ $fingers $strips]
+    set cell [mos_cell pfet [expr {$w / double($fingers)}] $l $each]
+    set columns {}
+    for {set j 0} {$j <= $each} {incr j} {
+        lappend columns [expr {$j % 2 ? $drain : $source}]
+    }
+    set items {}
+    for {set k 0} {$k < $strips} {incr k} {
+        lappend items [dict create kind pass cell $cell columns $columns gates [lrepeat $each $gate] feeds {0.0 1.0} \
+            source $source drain $drain]
+    }
+    return $items
+}
+
+proc strap_item {strap} {
+    lassign $strap name top bottom w l
+    return [dict create kind strap cell [strap_cell $w $l] top $top bottom $bottom]
+}
+
+# Item geometry relative to its cell origin
+proc item_span {item} {
+    global made
+    set info [dict get $made [dict get $item cell]]
+    if {[dict get $item kind] eq "strap"} {
+        return {-0.5 0.5}
+    }
+    set columns [dict get $info columns]
+    set margin [expr {[dict get $item kind] eq "pass" ? 0.945 : 0.145}]
+    return [list [- [lindex $columns 0] $margin] [+ [lindex $columns end] $margin]]
+}
+
+proc item_height {item} {
+    global made
+    if {[dict get $item kind] eq "strap"} {return 1.0}
+    return [dict get $made [dict get $item cell] height]
+}
+
+# Pack items into rows no wider than the row width
+proc pack {items body well} {
+    global row_width
+    set rows {}
+    set current {}
+    set used 0.0
+    foreach item $items {
+        lassign [item_span $item] a b
+        set width [+ [- $b $a] 0.6]
+        if {$current ne {} && $used + $width > $row_width} {
+            lappend rows [dict create items $current body $body well $well]
+            set current {}
+            set used 0.0
+        }
+        lappend current $item
+        set used [+ $used $width]
+    }
+    if {$current ne {}} {lappend rows [dict create items $current body $body well $well]}
+    return $rows
+}
+
+set p_items {}
+set n_items {}
+foreach group [list $ota_tail $bias_mirrors $startup_boost $dip_boost $rise_pullup $fold_sink $disable_switches $enable_inverter] {
+    foreach device $group {
+        set item [device_item $device]
+        if {[string match p* [lindex $device 1]]} {lappend p_items $item} else {lappend n_items $item}
+    }
+}
+lappend n_items [pair_item $ota_loads $ota_loads_unit]
+lappend n_items [strap_item $gate_strap]
+
+set rows {}
+lappend rows {*}[pack $n_items vss psub]
+lappend rows {*}[pack [list [pair_item $ota_pair $ota_pair_unit]] [lindex $ota_pair_unit end] nwell]
+lappend rows {*}[pack [concat $p_items [pass_items $pass_device]] vin nwell]
+lappend rows {*}[pack [list [array_item $control_array $control_unit]] [lindex $control_unit end] nwell]
+
+# Draw the rows
+load ldo_core -silent
+
+set tracks {}
+set base 0.0
+foreach row $rows {
+    set body [dict get $row body]
+    set items [dict get $row items]
+
+    # Collect the nets of this row
+    set bottom_bars 0
+    set lower {}
+    set upper {}
+    set height 0.0
+    foreach item $items {
+        set height [max $height [item_height $item]]
+        if {[dict get $item kind] eq "strap"} {
+            lappend lower [dict get $item bottom]
+            lappend upper [dict get $item top]
+            continue
+        }
+        if {[dict get $item kind] eq "mos"} {
+            foreach net [dict get $item columns] {if {$net ne $body} {lappend lower $net}}
+        } else {
+            set bottom_bars 1
+        }
+        lappend upper {*}[dict get $item gates]
+    }
+    set lower [lsort -unique $lower]
+    set upper [lsort -unique $upper]
+
+    # Supply and output tracks are wide, because the pass device draws its 2 mA through them
+    set strip [expr {$body in $wide_nets ? 1.0 : 0.2}]
+    set tap [+ $base 0.25 $strip]
+    set level [dict create]
+    set halves [dict create]
+    set y [+ $tap $strip]
+    foreach net $lower {
+        set half [expr {$net in $wide_nets ? 1.0 : 0.16}]
+        dict set level lower,$net [+ $y 0.3 $half]
+        dict set halves lower,$net $half
+        set y [+ $y 0.3 $half $half]
+    }
+    set diff [+ $y 0.5 [* $bottom_bars 0.6]]
+    set y [+ $diff $height 0.48 0.6]
+    foreach net $upper {
+        dict set level upper,$net $y
+        set y [+ $y 0.6]
+    }
+    set top [- $y 0.44]
+
+    # Place the items, flush right so that the tracks to the spines stay short
+    set span 0.0
+    foreach item $items {
+        lassign [item_span $item] a b
+        set span [+ $span [- $b $a] 0.6]
+    }
+    set left [max 0.0 [- $row_width $span]]
+    set x [+ $left 0.6]
+    set extents [dict create]
+    foreach item $items {
+        lassign [item_span $item] a b
+        set origin [- $x $a]
+        set cell [dict get $item cell]
+        set info [dict get $made $cell]
+        if {[dict get $item kind] eq "strap"} {
+            set pads [dict get $info pads]
+            set centre [- [+ $diff 0.3] [lindex $pads 0 1]]
+            box values 0 0 0 0
+            getcell $cell child 0 0 parent [grid $origin]um [grid $centre]um
+            set low [+ $centre [lindex $pads 0 1]]
+            set high [+ $centre [lindex $pads 1 3]]
+            set yb [dict get $level lower,[dict get $item bottom]]
+            set yt [dict get $level upper,[dict get $item top]]
+            rect m1 [- $origin 0.13] [- $yb 0.18] [+ $origin 0.13] [+ $low 0.1]
+            via1_at $origin $yb
+            rect m1 [- $origin 0.13] [- $high 0.1] [+ $origin 0.13] [+ $yt 0.18]
+            via1_at $origin $yt
+            dict lappend extents lower,[dict get $item bottom] $origin
+            dict lappend extents upper,[dict get $item top] $origin
+            set x [+ $x [- $b $a] 0.6]
+            continue
+        }
+        set centre [- $diff [dict get $info bottom]]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [grid $origin]um [grid $centre]um
+        set width [dict get $info height]
+        set dtop [+ $diff $width]
+
+        # Pass strips carry source and drain on metal2 stripes over the fingers, so the gate has bars at both ends
+        if {[dict get $item kind] eq "pass"} {
+            set columns [dict get $info columns]
+            set stripes [dict create [dict get $item source] [list [+ $diff 0.3] [+ $diff [/ $width 2.0] -0.2]] \
+                [dict get $item drain] [list [- $dtop [/ $width 2.0] -0.2] [- $dtop 0.3]]]
+            foreach column $columns net [dict get $item columns] {
+                set cx [+ $origin $column]
+                lassign [dict get $stripes $net] s1 s2
+                rect via1 [- $cx 0.13] [+ $s1 0.06] [+ $cx 0.13] [- $s2 0.06]
+                rect m1 [- $cx 0.13] $s1 [+ $cx 0.13] $s2
+            }
+            dict for {net span} $stripes {
+                lassign $span s1 s2
+                set x1 [- [+ $origin [lindex $columns 0]] 0.2]
+                set x2 [+ [+ $origin [lindex $columns end]] 0.2]
+                rect m2 $x1 $s1 $x2 $s2
+                lappend tracks [list $net [/ [+ $s1 $s2] 2.0] $x1 $x2 [/ [- $s2 $s1] 2.0]]
+            }
+            set gates [dict get $info gates]
+            set g1 [+ $origin [lindex $gates 0 0]]
+            set g2 [+ $origin [lindex $gates end 1]]
+            gate_bar $g1 $g2 $diff -1
+            set xl [- [+ $origin [lindex $columns 0]] 0.645]
+            set xr [+ [+ $origin [lindex $columns end]] 0.645]
+            foreach link [list $xl $xr] {
+                rect m1 [- $link 0.15] [- $diff 0.48] [+ $link 0.15] [+ $dtop 0.48]
+            }
+            rect m1 [- $xl 0.15] [- $diff 0.48] [+ $xr 0.15] [- $diff 0.19]
+            rect m1 [- $xl 0.15] [+ $dtop 0.19] [+ $xr 0.15] [+ $dtop 0.48]
+        }
+
+        # Source and drain columns down to their tracks
+        foreach column [dict get $info columns] net [dict get $item columns] {
+            if {[dict get $item kind] eq "pass"} break
+            set cx [+ $origin $column]
+            if {$net eq $body} {
+                rect m1 [- $cx 0.115] $tap [+ $cx 0.115] [+ $diff 0.05]
+            } else {
+                set ty [dict get $level lower,$net]
+                set half [dict get $halves lower,$net]
+                rect m1 [- $cx 0.115] [- $ty $half] [+ $cx 0.115] [+ $diff 0.05]
+                if {$half > 0.5} {
+                    rect via1 [- $cx 0.13] [- $ty $half -0.06] [+ $cx 0.13] [+ $ty $half -0.06]
+                    rect m1 [- $cx 0.13] [- $ty $half] [+ $cx 0.13] [+ $ty $half]
+                } else {
+                    via1_at $cx $ty
+                }
+                dict lappend extents lower,$net $cx
+            }
+        }
+
+        # Gate bars, one for each run of fingers on the same net
+        set gates [dict get $info gates]
+        set nets [dict get $item gates]
+        set start 0
+        for {set k 0} {$k < [llength $nets]} {incr k} {
+            if {$k + 1 < [llength $nets] && [lindex $nets $k+1] eq [lindex $nets $k]} continue
+            set net [lindex $nets $k]
+            set g1 [+ $origin [lindex $gates $start 0]]
+            set g2 [+ $origin [lindex $gates $k 1]]
+            set mid [/ [+ $g1 $g2] 2.0]
+            if {$g2 - $g1 < 0.43} {
+                set g1 [- $mid 0.215]
+                set g2 [+ $mid 0.215]
+            }
+            gate_bar $g1 $g2 $dtop 1
+            set ty [dict get $level upper,$net]
+            foreach feed [dict get $item feeds] {
+                set fx [+ $g1 0.16 [* $feed [- $g2 $g1 0.32]]]
+                rect m1 [- $fx 0.13] [+ $dtop 0.3] [+ $fx 0.13] $ty
+                via1_at $fx $ty
+                dict lappend extents upper,$net $fx
+            }
+            set start [+ $k 1]
+        }
+        set x [+ $x [- $b $a] 0.6]
+    }
+    set right [- $x 0.3]
+
+    # Body tap strip under the row
+    if {[dict get $row well] eq "nwell"} {
+        rect nwell [- $left 0.2] [- $tap 0.45] [+ $right 0.2] [+ $diff $height 0.35]
+        rect nsd $left [- $tap 0.25] $right [+ $tap 0.25]
+        rect nsc [+ $left 0.12] [- $tap 0.085] [- $right 0.12] [+ $tap 0.085]
+    } else {
+        rect psd $left [- $tap 0.25] $right [+ $tap 0.25]
+        rect psc [+ $left 0.12] [- $tap 0.085] [- $right 0.12] [+ $tap 0.085]
+    }
+    rect li [+ $left 0.04] [- $tap 0.085] [- $right 0.04] [+ $tap 0.085]
+    rect mcon [+ $left 0.12] [- $tap 0.085] [- $right 0.12] [+ $tap 0.085]
+    rect m1 [+ $left 0.06] [- $tap 0.2] [- $right 0.06] [+ $tap 0.2]
+    rect via1 [+ $left 0.2] [- $tap 0.13] [- $right 0.2] [+ $tap 0.13]
+    lappend tracks [list $body $tap [+ $left 0.1] $right $strip]
+
+    # Row tracks, kept for the spines
+    dict for {key xs} $extents {
+        lassign [split $key ,] side net
+        set ty [dict get $level $key]
+        set half [expr {[dict exists $halves $key] ? [dict get $halves $key] : 0.16}]
+        lappend tracks [list $net $ty [- [min {*}$xs] 0.18] [+ [max {*}$xs] 0.18] $half]
+    }
+    puts "ldo_core: row at [grid $base] um, [llength $items] items, body $body"
+    set base [+ $top 0.7]
+}
+
+# Capacitor arrays over the rows
+# Lower arrays stand side by side with their bottom buses in levels under the shelf. Upper arrays
+# stand above the last lower one, on levels of their own. Top plates are strapped on metal5, so
+# that no metal4 bus has to cross a neighbouring array.
+proc draw_cap {cap x0 y0 bus_y} {
+    global made cap_cells buses straps
+    lassign $cap name top bottom w l columns count
+    set cell [dict get $cap_cells $name]
+    set info [dict get $made $cell]
+    lassign [dict get $info bbox] bx1 by1 bx2 by2
+    set pitch_x [+ [- $bx2 $bx1] 1.6]
+    set pitch_y [+ [- $by2 $by1] 1.6]
+    lassign [dict get $info plate] px1 py1 px2 py2
+    lassign [dict get $info contact] cx1 cy1 cx2 cy2
+    set mx [/ [+ $px1 $px2] 2.0]
+    set feeds {}
+    for {set i 0} {$i < $columns} {incr i} {
+        set ox [- [+ $x0 [* $i $pitch_x]] $bx1]
+        lappend feeds [+ $ox $mx]
+        for {set j 0} {$j < $count} {incr j} {
+            set oy [- [+ $y0 [* $j $pitch_y]] $by1]
+            box values 0 0 0 0
+            getcell $cell child 0 0 parent [grid $ox]um [grid $oy]um
+
+            # Join top plates within the column and bottom contacts down to the bus
+            if {$j < $count - 1} {
+                rect m4 [+ $ox $mx -1.0] [+ $oy $py2] [+ $ox $mx 1.0] [+ $oy $py1 $pitch_y]
+            }
+            set down [expr {$j == 0 ? $bus_y : $oy + $cy2 - $pitch_y}]
+            rect m4 [+ $ox $cx1 -0.08] $down [+ $ox $cx2 0.08] [+ $oy $cy1]
+        }
+    }
+    set top_row [- [+ $y0 [* [- $count 1] $pitch_y]] $by1]
+    lappend buses [list $bottom $bus_y [- [+ $x0 $cx1] $bx1 0.08]]
+    lappend straps [list $top $feeds [+ $top_row $py1] [+ $top_row $py2]]
+    puts "ldo_core: $name at [grid $x0] [grid $y0] um, $columns by $count units"
+    return [list [- [* $columns $pitch_x] 1.6] [- [* $count $pitch_y] 1.6]]
+}
+
+set buses {}
+set straps {}
+set lower [lsearch -all -inline -index 7 $capacitors 0]
+set upper [lsearch -all -inline -index 7 $capacitors 1]
+set cap_x 0.0
+set shelf_y [+ 1.6 [* 2.2 [llength $lower]]]
+set level 0
+foreach cap $lower {
+    lassign [draw_cap $cap $cap_x $shelf_y [+ 1.0 [* 2.2 $level]]] width height
+    set last_x $cap_x
+    set last_top [+ $shelf_y $height]
+    set cap_x [+ $cap_x $width 3.0]
+    incr level
+}
+set caps_right [- $cap_x 3.0]
+set cap_x $last_x
+set base [+ $last_top 2.0]
+set level 0
+foreach cap $upper {
+    lassign [draw_cap $cap $cap_x [+ $base [* 2.2 [llength $upper]]] [+ $base [* 2.2 $level]]] width height
+    set cap_x [+ $cap_x $width 3.0]
+    incr level
+}
+set caps_right [max $caps_right [- $cap_x 3.0]]
+
+# Pick a level for each metal5 strap, clear of the other straps and of the metal4 buses
+set chosen {}
+foreach strap $straps {
+    lassign $strap net feeds low high
+    set clear 0
+    for {set y [- $high 1.2]} {$y > $low + 1.2} {set y [- $y 0.2]} {
+        set clear 1
+        foreach other $chosen {if {abs($y - [lindex $other 1]) < 3.4} {set clear 0}}
+        foreach bus $buses {if {abs($y - [lindex $bus 1]) < 1.8} {set clear 0}}
+        if {$clear} break
+    }
+    if {!$clear} {error "no level is free for the $net strap"}
+    foreach fx $feeds {
+        rect via4 [- $fx 0.6] [- $y 0.6] [+ $fx 0.6] [+ $y 0.6]
+    }
+    lappend chosen [list $net $y [- [min {*}$feeds] 0.72]]
+}
+
+# Spines on metal3 to the right of rows and capacitors
+set right_edge 0.0
+foreach track $tracks {set right_edge [max $right_edge [lindex $track 3]]}
+set right_edge [max $right_edge $caps_right]
+set spine_nets {}
+set rows_of [dict create]
+foreach track $tracks {dict lappend rows_of [lindex $track 0] [lindex $track 1]}
+foreach bus $buses {dict lappend rows_of [lindex $bus 0] bus}
+foreach strap $chosen {dict lappend rows_of [lindex $strap 0] strap}
+dict for {net ys} $rows_of {
+    if {[llength $ys] > 1 || $net in $ports} {lappend spine_nets $net}
+}
+set spine_nets [lsort $spine_nets]
+set spine [dict create]
+set x [+ $right_edge 1.6]
+foreach net $spine_nets {
+    set w [expr {$net in $wide_nets ? 2.0 : 0.6}]
+    dict set spine $net [list $x [+ $x $w]]
+    set x [+ $x $w 0.4]
+}
+
+foreach net $spine_nets {
+    lassign [dict get $spine $net] sx1 sx2
+    set ys {}
+    foreach track $tracks {
+        lassign $track tnet ty tx1 tx2 half
+        if {$tnet ne $net} continue
+        rect m2 $tx1 [- $ty $half] $sx2 [+ $ty $half]
+        via2_at $sx1 $sx2 $ty $half
+        lappend ys $ty
+    }
+    foreach bus $buses {
+        lassign $bus bnet by bx
+        if {$bnet ne $net} continue
+        set half [expr {$net in $wide_nets ? 0.75 : 0.3}]
+        rect m4 $bx [- $by $half] $sx2 [+ $by $half]
+        via3_at $sx1 $sx2 [- $by $half] [+ $by $half]
+        lappend ys $by
+    }
+    foreach strap $chosen {
+        lassign $strap snet sy sx
+        if {$snet ne $net} continue
+        set vx1 [min $sx1 [- [/ [+ $sx1 $sx2] 2.0] 0.6]]
+        set vx2 [max $sx2 [+ [/ [+ $sx1 $sx2] 2.0] 0.6]]
+        rect via4 $vx1 [- $sy 0.6] $vx2 [+ $sy 0.6]
+        via3_at $sx1 $sx2 [- $sy 0.3] [+ $sy 0.3]
+        rect m5 $sx [- $sy 0.8] [+ $vx2 0.12] [+ $sy 0.8]
+        lappend ys $sy
+    }
+    rect m3 $sx1 [- [min {*}$ys] 1.4] $sx2 [+ [max {*}$ys] 1.4]
+    if {$net in $ports} {
+        set ly [/ [+ [min {*}$ys] [max {*}$ys]] 2.0]
+        box values [grid $sx1]um [grid [- $ly 0.2]]um [grid $sx2]um [grid [+ $ly 0.2]]um
+        label $net c m3
+    }
+}
+
+# Tracks of nets that stay in one row
+foreach track $tracks {
+    lassign $track net ty tx1 tx2 half
+    if {$net in $spine_nets} continue
+    rect m2 $tx1 [- $ty $half] $tx2 [+ $ty $half]
+}
+
+# Write the cell
+select top cell
+gds write ldo_core.gds
+puts "ldo_core: wrote [pwd]/ldo_core.gds"
+quit -noprompt

@@ -1,0 +1,9 @@
+* The cells of bench dc
+.subckt divider vout vfb vss
+r1 vout vfb 1.2meg
+r2 vfb vss 1.2meg
+.ends divider
+
+.subckt cout vout vss
+c1 vout vss 100p
+.ends cout
