@@ -211,8 +211,8 @@ slow_cold            loop       as corner          crossover_noload_hz  15511
 slow_cold            loop       as corner          phase_noload         -117.21
 slow_cold            loop       as corner          pm_deg               61.043
 slow_cold            loop       as corner          pm_noload_deg        62.794
-slow_cold            dc         as corner          vout_v               1.2098
-slow_cold            dc         as corner          vout_error_pct       0.81825
+slow_cold            dc         as corner          vout_v               1.2112
+slow_cold            dc         as corner          vout_error_pct       0.92967
 fast_hot_low_supply  iq         as corner          iq_a                 -5.6255e-06
 fast_hot_low_supply  iq         as corner          vout_v               1.1808
 fast_hot_low_supply  iq         as corner          iq_ua                5.6255
@@ -303,7 +303,7 @@ fast_hot_low_supply  loop       as corner          phase_noload         -111.07
 fast_hot_low_supply  loop       as corner          pm_deg               66.969
 fast_hot_low_supply  loop       as corner          pm_noload_deg        68.932
 fast_hot_low_supply  dc         as corner          vout_v               1.1803
-fast_hot_low_supply  dc         as corner          vout_error_pct       1.6398
+fast_hot_low_supply  dc         as corner          vout_error_pct       1.6405
 slow_passives_low    iq         as corner          iq_a                 -4.8516e-06
 slow_passives_low    iq         as corner          vout_v               1.2119
 slow_passives_low    iq         as corner          iq_ua                4.8516
@@ -393,8 +393,8 @@ slow_passives_low    loop       as corner          crossover_noload_hz  20141
 slow_passives_low    loop       as corner          phase_noload         -117.42
 slow_passives_low    loop       as corner          pm_deg               60.659
 slow_passives_low    loop       as corner          pm_noload_deg        62.576
-slow_passives_low    dc         as corner          vout_v               1.2115
-slow_passives_low    dc         as corner          vout_error_pct       0.95442
+slow_passives_low    dc         as corner          vout_v               1.2119
+slow_passives_low    dc         as corner          vout_error_pct       0.9915
 fast_passives_high   iq         as corner          iq_a                 -5.8855e-06
 fast_passives_high   iq         as corner          vout_v               1.1819
 fast_passives_high   iq         as corner          iq_ua                5.8854
@@ -484,8 +484,8 @@ fast_passives_high   loop       as corner          crossover_noload_hz  21066
 fast_passives_high   loop       as corner          phase_noload         -109.86
 fast_passives_high   loop       as corner          pm_deg               68.581
 fast_passives_high   loop       as corner          pm_noload_deg        70.135
-fast_passives_high   dc         as corner          vout_v               1.1809
-fast_passives_high   dc         as corner          vout_error_pct       1.5893
+fast_passives_high   dc         as corner          vout_v               1.1813
+fast_passives_high   dc         as corner          vout_error_pct       1.5615
 cold_passives_low    legs       as corner          i_10u                1.1817e-05
 cold_passives_low    legs       as corner          i_500u               0.00059008
 cold_passives_low    legs       as corner          i_1m                 0.0011802

@@ -38,19 +38,19 @@ The schematic column comes from `signoff run signoff/livfold.toml` of the previo
 | supply rejection at 100 kHz, 2 mA (stretch) | at least 20 dB | -0.6 dB (tt) | -0.79 dB | -0.86 dB (fast) | missed |
 | phase margin at 10 uA and 2 mA | at least 45 deg | 61.4 deg (slow, 10 uA) | 61.5 deg | 60.6 deg (slow 10u) | met |
 | phase margin at no load (design figure) | at least 45 deg | 63.0 deg (slow) | 64.7 deg | 63.2 deg (slow) | met |
-| output error at 10 uA, 20 mismatch samples a corner | at most 3 % | 2.40 % (slow) | 0.22 % | 11.59 % (slow sample 4) | met |
+| output error at 10 uA, 20 mismatch samples a corner | at most 3 % | 2.40 % (slow) | 0.21 % | 2.59 % (fast sample 16) | met |
 | start-up settling to 2 %, 0 and 2 mA, -20 and 85 C | at most 20 us | 59.7 us (fast, 0 A, -20 C) | 16.9 us | 55.0 us (slow 2m -20) | open |
 | bias branch 20 us after enable | at least 50 nA | 151.4 nA (slow, -20 C) | 173.9 nA | 151.3 nA (slow 2m -20) | met |
 | settled output after start-up | 1.10 to 1.30 V | 1.186 V (fast, 2 mA, 85 C) | 1.209 V | 1.284 V (slow 2m -20) | met |
 | output peak after enable | at most 1.30 V | not measured | 1.236 V | 1.451 V (slow 2m -20) | open |
-| no-load ripple, 110 us, -20, 27 and 85 C | at most 10 mV | not measured | 1.95 mV | 15.59 mV (slow -20) | met |
+| no-load ripple, 110 us, -20, 27 and 85 C | at most 10 mV | not measured | 0.06 mV | 1.89 mV (slow -20) | met |
 | load leg error, 10 uA | at most 25 % | 11.1 % (slow) | 2.1 % | 10.7 % (slow) | met |
 | load leg error, 0.5 mA | at most 25 % | 11.0 % (slow) | 2.0 % | 11.0 % (slow) | met |
 | load leg error, 1 mA | at most 25 % | 11.1 % (slow) | 2.0 % | 11.1 % (slow) | met |
 | load leg error, 1.5 mA | at most 25 % | 11.1 % (slow) | 2.0 % | 11.1 % (slow) | met |
 | release overshoot, 2 mA to 10 uA in 1 us | at most 150 mV | 144.6 mV (tt) | 173.4 mV | 174.8 mV (fast) | open |
 | release dip after the overshoot | at most 150 mV | 58.5 mV (slow) | 9.3 mV | 9.3 mV (tt) | met |
-| self-test pass, whole circuit at tt | pass | pass | pass | pass in all 1 | met |
+| self-test pass, whole circuit at tt | pass | pass | pass | | met |
 | self-test pass, every corner, 3 mismatch samples each | pass | pass in all 9 | pass | pass in all 9 | met |
 | self-test cycles, start to pass flag | at most 200 | 148 | 148 | 148 (tt sample 1) | met |
 | self-test with the bias held off | fail at leg 1 | fail at leg 1 at every corner | fail at leg 1 | fail at leg 1 at every corner | met |
@@ -105,7 +105,7 @@ You need the tools below on PATH and the sky130A kit under `$PDK_ROOT`.
 | `make crossings` | runs the shortest bench of each block at the crossings of `sweeps/crossings.toml` and writes `doc/crossings.rst` (outside CI) |
 | `make mismatch` | runs `dc` with 100 mismatch samples at each corner and writes `doc/mismatch.rst` (outside CI) |
 
-`make check` is the test command, and CI (`.ci/run`) runs exactly it, then prints `signoff/pending`.
+`make check` is the test command, and CI (`.ci/run`) runs exactly it, then prints `signoff/pending`. On a clean clone with 8 cores it took 26 minutes (1538 s), with a sweep running beside it.
 
 ## Tools
 
