@@ -53,11 +53,11 @@ The plan was reviewed before any circuit existed, and again later by reading the
      - ``noload`` at -20, 27 and 85 C, every corner (``noload_ripple``).
    * - Undershoot at the slow corner is 173.9 mV against at most 150, with 2.3 mV of margin at tt, and the release overshoot has 5.4 mV of margin at tt.
      - high
-     - Not fixed. The slope-sensed attempts reached 126 to 142 mV on the schematic but lost the release and the recovery. On the extracted core with the halved boosts the undershoot is 200 to 224 mV and the release overshoot 173 to 175 mV.
+     - Not fixed. The slope-sensed attempts reached 126 to 142 mV on the schematic but lost the release and the recovery. On the extracted core with the halved boosts the undershoot is 200 to 224 mV and the release overshoot 173 to 175 mV (CI's ``signoff run``).
      - ``step`` and ``release`` at every corner (``undershoot`` and ``release_overshoot``, both pending).
    * - Within 30 ns of enable vout peaks at 1.31 to 1.42 V at the fast corner, above the window's 1.30 V threshold, because the dip detector reads the empty output as a full dip.
      - medium
-     - With the halved boosts the fast corner peaks at 1.28 V, but the slow corner at -20 C now peaks at 1.45 V. A start-up latch that holds the boosts off worked in attempts 9 to 14 but came with the slope-sensed paths.
+     - With the halved boosts the fast corner peaks at 1.28 V, but the slow corner at -20 C now peaks at 1.45 V (extracted core, CI's ``signoff run``). A start-up latch that holds the boosts off worked in attempts 9 to 14 but came with the slope-sensed paths.
      - ``startup`` prints ``peak_v`` at both temperature ends and both loads (``startup_peak``, pending).
    * - Supply rejection at 100 kHz is -0.6 dB, because MP's output conductance carries the ripple to vout where the loop has no gain left.
      - medium

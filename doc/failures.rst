@@ -40,13 +40,10 @@ Ideal source in the bias
    A 0 V source inside ``bias`` served only to read the branch current for ``startup.bias_na``. Blocks hold kit devices only, so it was removed, and the start-up bench reads the drain current of the branch's diode device instead.
 
 Model bin of long narrow pfets
-   The pfet_01v8 bin of w=0.42 l=20 has a negative Pclm at the ss corner, and ngspice stops on it unless model checks are off, as they are under signoff. The comparator avoids that bin. The start-up stack of ``bias`` still uses it.
+   The pfet_01v8 bin of w=0.42 l=20 has a negative Pclm at the ss corner, and ngspice stops on it unless model checks are off, as they are under signoff. The comparator avoids that bin, and the start-up stack of ``bias`` is now eight w=0.42 l=8 devices in series.
 
 Enable below vin
    With vin at 1.8 V and en at 1.5 V at the fast corner, the pfet disable switch on ``ib`` (Vsg 0.3 V) overpowered the 0.1 uA bias and shut the regulator off under load. Both ``ldo_core`` and ``bias`` now buffer en with a long inverter whose threshold sits near vin/2, followed by a second inverter, so every switch sees a full swing.
-
-Start-up stack in a bad model bin
-   The three w=0.42 l=20 pfets of the bias start-up stack use the bin with a negative Pclm at ss, which ngspice accepts only with model checks off. The stack is now eight w=0.42 l=8 devices in series.
 
 Divider at a false operating point
    ``dc`` with 100 mismatch samples at the slow corner ended at 1.49 V in samples 28 and 100 and at 0.83 V in sample 76, with vfb near plus or minus 960 V from the first operating point on. The voltage coefficient of res_xhigh_po makes each segment's body resistance negative near 280 V, and mismatch moved the solver into that root. A ``.nodeset`` of the string at its regulated voltages brought those samples back (0.93 %, 1.08 % and 0.88 %), but a candidate core later fell into the same root at the slow corner with no mismatch at all, with the ``.nodeset`` at the regulated voltages and also at 0 V. Each node of the string now has a small pw2nd junction to vss, which holds it between -0.6 V and the junction's 11.7 V breakdown, where every segment stays positive. ``doc/mismatch.rst`` holds the 100-sample record.
@@ -104,6 +101,12 @@ Release bench at a fixed supply
 
 Enable above its buffer's supply
    The line bench lowered vin to 1.5 V while its enable drive stayed at 1.8 V, which put the kit buffer's input 0.3 V above its own supply. The enable drive now follows the input step.
+
+Short output-accuracy window
+   A ``dc`` bench shortened to measure from 60 to 75 us, to speed up the 100-sample record, read 11.6 % in two slow-corner samples on the extracted core, because the start-up at ss and -20 C had not ended. The bench measures from 110 to 130 us again, where every sample at every corner is within 2.6 %.
+
+No-load window inside the start-up
+   The first ``noload`` bench took its swing from 60 us and read 15.6 mV at the slow corner and -20 C on the extracted core, which was the tail of a 48 us start-up and not a cycle. The window now runs from 110 to 220 us, where the same case reads 1.89 mV.
 
 Settling measured twice
    The start-up bench also computed its settling time with an ngspice measure beside ``settle.py``. A failed measure there would have voided the run, so only ``settle.py`` measures it now.

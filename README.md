@@ -60,9 +60,9 @@ The crossings of process, supply, temperature and passives beyond the three corn
 
 ## Layout
 
-`ldo_core` is drawn by `layout/ldo_core.tcl` from the kit's Magic device generators, and `make layout` writes it to `build/layout/ldo_core.gds`. It measures 211 by 101 um (21,398 um2, of which the capacitors take about half). The OTA pair is drawn in ABBA order and its loads alternate, each with tied dummies at both ends. MC and its 84 replicas form one array with dummies, and MP is two strips of 100 fingers with every gate contacted at both ends. Cc, the vctrl capacitor and the other capacitors are cap_mim_m3_1 units. Nets run on straight metal2 tracks in each row and on metal3 spines at the right edge, where the ports are labelled on metal3.
+`ldo_core` is drawn by `layout/ldo_core.tcl` from the kit's Magic device generators, and `make layout` writes it to `build/layout/ldo_core.gds`. It measures 211 by 101 um (21,398 um2 in CI's `signoff run signoff/ldo_core.toml`, of which the capacitors take about half). The OTA pair is drawn in ABBA order and its loads alternate, each with tied dummies at both ends. MC and its 84 replicas form one array with dummies, and MP is two strips of 100 fingers with every gate contacted at both ends. Cc, the vctrl capacitor and the other capacitors are cap_mim_m3_1 units. Nets run on straight metal2 tracks in each row and on metal3 spines at the right edge, where the ports are labelled on metal3.
 
-`signoff run signoff/ldo_core.toml` checks the layout with the kit's KLayout deck and Magic's full rules (zero errors), matches it against `circuits/ldo_core.spice` with Magic and Netgen, extracts it (capacitance only, 3.6 pF of wiring) and holds its quiescent current to the specification at tt. It also plants one layout fault (an array dummy tied to an inner column's net), which LVS must catch. `doc/ldo_core_layout.png` is a picture of the layout, made by `layout/plot.py` from the built GDS.
+`signoff run signoff/ldo_core.toml` checks the layout with the kit's KLayout deck and Magic's full rules (zero errors), matches it against `circuits/ldo_core.spice` with Magic and Netgen, extracts it (capacitance only, 3.6 pF of wiring in the same run) and holds its quiescent current to the specification at tt. It also plants one layout fault (an array dummy tied to an inner column's net), which LVS must catch. `doc/ldo_core_layout.png` is a picture of the layout, made by `layout/plot.py` from the built GDS.
 
 ## Ports
 
