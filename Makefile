@@ -5,7 +5,7 @@ BUILD   := build
 PYTHON  ?= python3
 IVERILOG ?= iverilog -g2012 -Wall
 
-.PHONY: all rtl test selftest signoff check clean layout crossings mismatch
+.PHONY: all rtl test selftest signoff check clean layout crossings mismatch model logic flow selftest-record
 
 all: rtl
 
@@ -35,6 +35,16 @@ test: $(BUILD)/rtl/selftest_tb.vvp
 # whole-circuit self-test at the typical corner
 selftest: rtl
 	signoff sim $(CONFIG) selftest --corner tt
+
+# model against the transistors, sequencer benches and flow, one at a time while working
+model:
+	signoff sim $(CONFIG) model --corner tt
+
+logic:
+	tb/logic.sh
+
+flow:
+	flow/run.sh
 
 # every row at every corner, then the drawn core on its own
 signoff: rtl layout
@@ -83,3 +93,8 @@ mismatch:
 	done
 	$(PYTHON) sweeps/record.py mismatch --config $(CONFIG) --runs $(SWEEPS)/mismatch \
 	    --corners $(MISMATCH_CORNERS) --command "make mismatch" --output doc/mismatch.rst
+
+# self-test record on the real-number model, outside CI
+selftest-record:
+	$(PYTHON) sweeps/selftest_record.py --jobs $(SWEEP_CORES) --build $(SWEEPS)/selftest_record \
+	    --command "make selftest-record" --output doc/selftest_record.rst

@@ -111,6 +111,20 @@ No-load window inside the start-up
 Settling measured twice
    The start-up bench also computed its settling time with an ngspice measure beside ``settle.py``. A failed measure there would have voided the run, so only ``settle.py`` measures it now.
 
+Real-number model
+-----------------
+
+Each model below was run through the 10 uA to 2 mA step with parameters that ``model/characterise.py`` took on the extracted core at the named corner (``signoff sim signoff/livfold.toml model``), and compared with the transistors' undershoot of the same run (216.6 mV at tt, 223.6 mV at slow, 200.4 mV at fast).
+
+Small-signal loop alone
+   A pass current that tracks the load with the 3 dB bandwidth of the pass current against an ac load (35.8 MHz at 2 mA), scaled with the pass current, gave 384 mV at tt (77 % high). In the transistor step the pass current rises from about 15 uA by up to 2 % per nanosecond as vout falls, faster than the small-signal loop, because the class-AB sink adds to the fold current once vout leaves its dead zone. The model now adds the sink as a relative rate of rise of the pass current, capped by the gate slew.
+
+Gate slew from a hard step
+   The steepest rise of the pass current under a 10 ns load edge was 104 mA/us, set by Cc coupling the fast dip onto the pass gate, which a 1 us edge never does. The model then read 25.6 mV at tt (88 % low). The slew became a relative rate, measured under a slower edge.
+
+Gate slew as the steepest relative rate
+   The steepest relative rate of the pass current under a 2 us edge gave 0.7 % at tt but 77.6 % at the slow corner and 66.3 % at the fast corner, where the rate was 6.9 and 25.7 decades/us against about 10 in the 1 us step. At the fast corner the sink's rate jumps to 25 decades/us only beyond 170 mV of dip, after the dip has mostly formed, and at the slow corner the 2 us edge never reached the rate of the 1 us edge. The slew is now the relative rate at the moment vout has dipped 150 mV, under a ramp of the step's own slope (10 uA to 1 mA at 2 mA/us), and the model's sink reaches its full rate at 100 mV of dip, as the transistor runs show.
+
 Limits still missed
 -------------------
 
@@ -135,6 +149,8 @@ Undershoot at the slow corner (``undershoot``)
    1. The circuit as built: 173.9 mV.
    2. A stronger boost and a faster detector reached 159 mV in hand runs, but start-up then climbed in overshooting steps. Dropped.
    3. The pull-up limiter of attempt 7 above raised it to 176.3 mV, as the copy loads the pass gate. Dropped.
+
+   On the extracted core the real-number model explains the figure. The pass current rests near 15 uA before the step, and it must grow about 27 times before it catches the ramp, at about 10 decades/us once vout has dipped 150 mV. With the tt parameters of ``signoff sim signoff/livfold.toml model`` (hand runs of ``model/step_tb.sv`` with a changed resting load or slew), the model's undershoot falls from 208 to 143 mV with 10 uA more resting load, and to 138 mV with a slew of 14 instead of 10 decades/us. Meeting 150 mV therefore takes either about 10 uA more resting pass current, which puts the quiescent current near 15 uA against its 10 uA limit, or a sink about 40 % faster, which the level-sensed boosts reached only at the strengths that cycle at no load on the extracted core (attempt 15).
 
 Slope-sensed class-AB paths (``noload_ripple``, ``startup_peak``, ``startup_settling``, ``undershoot``)
    The core still carries the level-sensed dip and rise detectors of the first build. On the schematic the no-load limit cycle reads 174 mV at the fast corner and -20 C and 197 mV at 27 C, and the start-up peak reaches 1.32 V at the fast corner with no load. Seven attempts replaced the detectors with senses that answer the slope of vout through a MIM coupling capacitor into the source of a common-gate device. Each was run with plain ngspice decks built from the benches at one corner each (schematic, typical passives at the named process, supply and temperature). None met every row, so none was merged.

@@ -1,0 +1,249 @@
+Livfold datasheet
+=================
+
+Livfold is a capless low-dropout regulator for the always-on domain of a sensor-node chip in SKY130. It turns a storage rail of 1.5 to 1.95 V into 1.2 V at up to 2 mA, on about 5 uA of quiescent current, from -20 to 85 C. The 100 pF output capacitor is on chip, so you need no external part.
+
+The output stage is a folded, cascoded flipped voltage follower. A five-transistor OTA compares your 0.6 V reference with vout/2 and sets the gate of the control transistor MC, whose drain current is folded onto the gate of the pass device MP. A class-AB sink pulls the pass gate down when vout dips beyond a dead zone of about 20 mV, and a pull-up lifts it when vout rises, so the stage answers a load step faster than its small-signal loop alone. A beta multiplier with its own start-up branch biases every block.
+
+A built-in self-test lets a production tester check the regulator through one pin. The sequencer turns on four NMOS load legs in turn and reads a window of two comparators at 1.10 and 1.30 V, then reports a pass flag and a status code.
+
+Block diagram
+-------------
+
+::
+
+   vin ──┬──────────────────────────────────────────────┬──────────────┐
+         │                                              │              │
+      ┌──┴───┐ ib  ┌───────────────────────────────┐    │        ┌─────┴─────┐
+    en┤ bias ├────►│ ldo_core                      │    │  atb ◄─┤ test_mux  │
+      └──┬───┘     │  OTA ─► vctrl ─► MC           │    │        └─────┬─────┘
+         │ib_test  │  fold cascode ─► pass gate ───┼─► MP ─► vout ─────┤
+         │         │  class-AB sink and pull-up, Cc│          │        │
+         │         └───▲─────────▲─────────────────┘   divider┤  cout ─┤ load_legs ◄─ leg[3:0]
+         │          vref        vfb ◄──────────────────────────┘        │
+         │                                                              │
+         └──► window (test string and two comparators) ◄────────────────┘
+                 │ under, over                       ▲ test_on
+                 ▼                                   │
+              selftest sequencer ────────────────────┘ ◄── clk, rst_n, start
+                 pass, done, busy, status[3:0]
+
+Ports
+-----
+
+.. list-table:: Regulator ``livfold``
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vin
+     - supply
+     - storage rail, 1.5 to 1.95 V
+   * - vss
+     - supply
+     - ground
+   * - vout
+     - output
+     - regulated 1.2 V, 0 to 2 mA
+   * - vref
+     - input
+     - 0.6 V reference, through about 10 kOhm
+   * - en
+     - input
+     - enable, vin level, buffered inside the IP
+   * - test_on
+     - input
+     - self-test mode, vin level, from the sequencer
+   * - leg0 to leg3
+     - input
+     - load legs of 10 uA, 0.5 mA, 1 mA and 1.5 mA, vin level, from the sequencer
+   * - under
+     - output
+     - high while vout is below 1.10 V in test, and whenever the window is unbiased
+   * - over
+     - output
+     - high while vout is above 1.30 V in test, and whenever the window is unbiased
+   * - atb
+     - analog
+     - vout on the analog test bus while test_on is high
+
+.. list-table:: Sequencer ``selftest``
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 1 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low, clears every output
+   * - start
+     - input
+     - a rising edge starts a run, and is ignored during a run
+   * - under, over
+     - input
+     - window outputs, each through a two-flip-flop synchroniser
+   * - test_on, leg[3:0]
+     - output
+     - drive the regulator pins of the same names
+   * - busy, done
+     - output
+     - run in progress, run finished
+   * - pass
+     - output
+     - every leg was inside the window
+   * - status[3:0]
+     - output
+     - 0 on a pass or before a run, otherwise the failure code below
+
+Every logic level is a vin level. The sequencer runs from vin, so no level shifter is needed.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Input voltage vin
+     - 1.5
+     - 1.8
+     - 1.95
+     - V
+   * - Load current
+     - 0
+     -
+     - 2
+     - mA
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Reference vref
+     -
+     - 0.6
+     -
+     - V
+   * - Self-test clock
+     -
+     - 1
+     -
+     - MHz
+
+The regulator needs no external capacitor. Do not add a large capacitor on vout without rechecking the phase margin, because the loop is compensated for the on-chip 100 pF.
+
+Enabling the regulator
+----------------------
+
+Raise en to vin. The beta multiplier leaves its zero state within about 2 us, the OTA's start-up assist brings vout into its 2 % band, and the loop settles. Hold the load at its lowest until vout has settled if you need the start-up peak below 1.30 V at every corner (see Known limits). With en low, the bias is off, the pass gate is pulled to vin and vout is not driven.
+
+Running the self-test
+---------------------
+
+Hold the regulator enabled with no load of your own, release rst_n, and give the sequencer a rising edge on start. The sequencer raises test_on, which biases the window and the test string, waits 16 cycles, then turns on each leg for 32 cycles and samples the window in the last cycle of each. After the fourth leg it drops the legs and test_on, raises done and sets pass if every sample was inside the window. A run takes 148 cycles from the start pin to the pass flag, within the 200 cycles allowed. A comparator without bias reads high, so a dead bias, a dead regulator or a window that never wakes fails at the first leg.
+
+.. list-table:: Status codes
+   :header-rows: 1
+
+   * - status
+     - Meaning
+   * - 0
+     - pass, or no run yet
+   * - 1
+     - the 10 uA leg was the first outside the window, vout below 1.10 V
+   * - 2
+     - the 0.5 mA leg, below 1.10 V
+   * - 3
+     - the 1 mA leg, below 1.10 V
+   * - 4
+     - the 1.5 mA leg, below 1.10 V
+   * - 9 to 12
+     - as 1 to 4, but vout was above 1.30 V (bit 3 set)
+
+When two legs fail, the status names the first.
+
+Electrical characteristics
+--------------------------
+
+Each figure below is the minimum, the value at the typical corner and the maximum over the three sign-off corners (tt: 1.8 V, 27 C; slow: ss, 1.5 V, -20 C, high resistance and capacitance; fast: ff, 1.95 V, 85 C, low resistance and capacitance), over the temperatures and loads named in the condition, and over the mismatch samples where a row has them. The last column names where the minimum and the maximum were found. Source "extracted" means that ``ldo_core`` was simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. The model rows come from the real-number model with its parameters taken at that corner. Every value was made by the run that the table names, and none was typed in.
+
+.. include:: electrical.rst
+
+The specification's limits are: quiescent current at most 10 uA at tt, line drop at most 20 mV, load regulation at most 30 mV, undershoot at most 150 mV, rejection at 1 kHz at least 35 dB, phase margin at least 45 degrees, output error within 3 %, start-up settling within 20 us, each load leg within 25 %, and the model's undershoot within 20 % of the transistors'. The stretch goals are 20 dB of rejection at 100 kHz and at most 6 uA of quiescent current at the slow corner and 85 C. The project adds a release overshoot and dip of at most 150 mV, a start-up peak of at most 1.30 V, a no-load ripple of at most 10 mV and a model undershoot of at most 150 mV. ``signoff/pending`` lists every row that is not met, with its best figure.
+
+Typical curves
+--------------
+
+Each plot is generated by ``doc/plots.py`` (``make plots``) from bench runs on the extracted core and says so in its footer.
+
+.. image:: plot_load_step.png
+   :alt: vout during the 10 uA to 2 mA step and the 2 mA to 10 uA release
+
+.. image:: plot_startup.png
+   :alt: vout after en rises at -20 and 85 C, with no load and with 2 mA
+
+.. image:: plot_loop.png
+   :alt: loop gain and phase at 10 uA and 2 mA
+
+.. image:: plot_psr.png
+   :alt: supply rejection against frequency at 2 mA
+
+.. image:: plot_selftest.png
+   :alt: a self-test run on the transistors
+
+Real-number model
+-----------------
+
+``model/livfold_model.sv`` is a SystemVerilog model of the regulator for your chip-level simulations. It integrates the charge balance on Cout, ``Cout dvout/dt = ipass - iload - ifloor``, where ifloor is the divider and floor sink (2 uA at 1.2 V). The pass current answers the output's fall through the loop's transconductance, ``2 pi BW Cout``, which scales with the pass current as gm(MP) does, and the OTA integrates the remaining error at a 30 kHz crossover. Beyond a 20 mV dead zone the adaptive sink raises the pass current, or the pull-up lowers it, by a share of itself per second, which reaches the gate slew 100 mV from the set point. These paths stay off after enable until vout first reaches its set point. The pass current never exceeds ``(vin - vout) / Rdrop``, the set point moves with vin through the supply rejection, and the input current is the pass current plus the quiescent current.
+
+Its five parameters are taken at each corner from block benches on the extracted core by ``model/characterise.py`` (the ``model`` bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Bench
+   * - ``IQ_A``, quiescent current
+     - the ``iq`` bench, no load, averaged from 110 to 160 us
+   * - ``RDROP_OHM``, dropout resistance
+     - operating point with vin at 1.2 V and 2 mA, (vin - vout) over the input current
+   * - ``BANDWIDTH_HZ``, loop bandwidth
+     - 3 dB frequency of the pass current against an ac load current at 2 mA
+   * - ``SLEW_PER_S``, pass-gate slew
+     - a 10 uA to 1 mA ramp at 2 mA/us, the pass current's relative rate of rise when vout has dipped 150 mV
+   * - ``REJECTION_DB``, supply rejection
+     - vout over an ac input ripple at 1 kHz and 2 mA
+
+The same bench then runs the model and the transistors through the 10 uA to 2 mA step with a 1 us edge and compares their undershoot. The table below comes from the run named in it.
+
+.. include:: model_parameters.rst
+
+The gate slew is taken on a ramp of the same slope as the step, because the sink's rate depends on how fast vout falls. The model's agreement therefore covers steps of about 2 mA/us. For faster or slower edges, rerun the parameter bench on a ramp of your own slope. Cout is a constant of the model (``COUT_F``, 100 pF and the vout wiring). If you change the output capacitor, change it too. With the capacitor array cut to half (the planted fault ``tests/faults/cout_half_array.patch``), the transistors read 216.1 mV at tt, the model with its 100 pF read 122.0 mV, which ``model_agreement`` catches, and the model with ``COUT_F`` set to 50 pF read 223.1 mV in a hand run with the parameters of that same run. Only the undershoot is compared with the transistors. The model's release is not: a 2 mA to 10 uA release in 1 us read 84 mV in a hand run of the model with the tt parameters, against 173 mV on the transistors, so do not use the model to judge a release.
+
+Layout
+------
+
+Only the regulator core ``ldo_core`` is drawn. It measures 211 by 101 um (21,398 um2), with its ports labelled on metal3 at the right edge. The output capacitor (about 50,000 um2 of cap_mim_m3_1), the divider, the bias and the self-test blocks are schematic, and their area is not included. The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/run.sh``) at 72 by 72 um.
+
+.. image:: ldo_core_layout.png
+   :alt: layout of ldo_core
+
+Known limits
+------------
+
+These rows of the specification are not met on the extracted core. Each is listed in ``signoff/pending`` with its best figure, and ``doc/failures.rst`` records the attempts.
+
+- The undershoot for a 10 uA to 2 mA step in 1 us is 200 to 224 mV against 150 mV. The pass current starts from about 15 uA, where MP's transconductance is small, and needs about 200 ns to catch the ramp.
+- The release overshoot for 2 mA to 10 uA in 1 us is 173 to 175 mV against 150 mV.
+- At the slow corner and -20 C with 2 mA, the output peaks at 1.45 V after enable and settles in 55 us against 20 us. With no load it peaks at 1.41 V and settles in 48.5 us. Every other corner and temperature settles in 7 to 19 us with a peak below 1.29 V.
+- The supply rejection at 100 kHz is about -1 dB, against the stretch goal of 20 dB, because the loop has no gain left there.
+
+The sequencer's routed layout is timed at the slow and fast corners with a 5 % derate, and its flow's own ``make lvs`` is not run, because the kit's deck cannot read a resistor of the cells' CDL. The sequencer's layout is therefore checked for routing and timing only.

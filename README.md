@@ -102,8 +102,13 @@ You need the tools below on PATH and the sky130A kit under `$PDK_ROOT`.
 | `make selftest` | builds the sequencer and runs the whole circuit's self-test at the typical corner |
 | `make layout` | draws the core into `build/layout/ldo_core.gds` |
 | `make check` | builds everything from source, runs the unit tests, then `signoff run` on `signoff/livfold.toml` (every row at every corner, on the extracted core) and on `signoff/ldo_core.toml` (DRC, LVS and extraction of the core) |
+| `make model` | takes the model's five parameters on the extracted core at tt, runs the model and the transistors through the load step and compares them |
+| `make logic` | runs the sequencer's testbench around the real-number models, and its reset test in Icarus |
+| `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd and times it at the slow and fast corners |
 | `make crossings` | runs the shortest bench of each block at the crossings of `sweeps/crossings.toml` and writes `doc/crossings.rst` (outside CI) |
 | `make mismatch` | runs `dc` with 100 mismatch samples at each corner and writes `doc/mismatch.rst` (outside CI) |
+| `make selftest-record` | runs the self-test on the real-number models at every start phase, fault and comparator delay, and writes `doc/selftest_record.rst` (outside CI) |
+| `make plots` | reruns the benches behind the datasheet's curves and draws them into `doc/` (outside CI) |
 
 `make check` is the test command, and CI (`.ci/run`) runs exactly it, then prints `signoff/pending`. On a clean clone with 8 cores it took 26 minutes (1538 s), with a sweep running beside it.
 
@@ -113,10 +118,12 @@ You need the tools below on PATH and the sky130A kit under `$PDK_ROOT`.
 |---|---|
 | `signoff` | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 with d_cosim and Icarus's ivlng plug-in | every bench, with the sequencer in the loop |
-| Icarus Verilog 13 | the sequencer for d_cosim and its testbench |
+| Icarus Verilog 13 | the sequencer for d_cosim, its testbenches and reset test, and the real-number model |
+| OpenROAD-flow-scripts (`$FLOW_HOME`), OpenROAD and Yosys | the sequencer's flow on sky130hd and its timing |
 | sky130A kit | device models, Magic's device generators, the KLayout DRC deck and the sky130_fd_sc_hd cells that drive the control pins in the benches |
 | Magic 8.3, Netgen 1.5, KLayout 0.30 | the core's layout, its DRC, LVS and extraction, and the layout picture |
-| Python 3 with pytest | unit tests and the start-up settling measurement |
+| Python 3 with pytest | unit tests, the start-up settling measurement, the model's parameter extraction and the flow's report reader |
+| matplotlib, installed into `build/venv` by `make plots` | the datasheet's curves |
 | GNU make | the build |
 
 ## Layout of the project
@@ -125,12 +132,14 @@ You need the tools below on PATH and the sky130A kit under `$PDK_ROOT`.
 |---|---|
 | `circuits/` | one subcircuit a file, with the reason for each size beside the device. `livfold.spice` and `window.spice` are the parents |
 | `benches/` | one ngspice deck for each bench, and `settle.py` |
-| `rtl/`, `tb/` | the sequencer, its d_cosim wrapper and its testbench |
+| `rtl/`, `tb/` | the sequencer, its d_cosim wrapper, its testbenches around the models, its reset test and its record bench |
+| `model/` | the real-number models of the regulator, the load legs and the window, the model's step testbench, and `characterise.py` with its decks, which takes the model's parameters |
+| `flow/` | the sequencer's flow configuration, constraints and script, and the reader of its reports |
 | `layout/` | the core's layout script and the script that draws its picture |
 | `signoff/` | `livfold.toml` and `ldo_core.toml`, the locked `livfold.limits.toml` and `ldo_core.limits.toml`, and the list of open items `pending` |
-| `sweeps/` | the crossings configuration and the script that writes the crossings and mismatch records |
+| `sweeps/` | the crossings configuration and the scripts that write the crossings, mismatch and self-test records |
 | `tests/` | unit tests, `cases/`, `fixtures/` and planted faults in `faults/` |
-| `doc/` | design review table, design failures, crossings and mismatch records, and the layout picture |
+| `doc/` | the datasheet with its curves and generated tables, the design review table, design failures, the crossings, mismatch and self-test records, and the layout picture |
 
 ## Status
 
