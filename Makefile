@@ -5,7 +5,7 @@ BUILD   := build
 PYTHON  ?= python3
 IVERILOG ?= iverilog -g2012 -Wall
 
-.PHONY: all rtl test selftest signoff check clean layout crossings mismatch model logic flow selftest-record
+.PHONY: all rtl test selftest signoff check clean layout crossings mismatch model logic flow selftest-record plots
 
 all: rtl
 
@@ -98,3 +98,9 @@ mismatch:
 selftest-record:
 	$(PYTHON) sweeps/selftest_record.py --jobs $(SWEEP_CORES) --build $(SWEEPS)/selftest_record \
 	    --command "make selftest-record" --output doc/selftest_record.rst
+
+# datasheet curves from bench runs on the extracted core, outside CI
+plots: rtl layout
+	test -x $(BUILD)/venv/bin/python || python3 -m venv $(BUILD)/venv
+	$(BUILD)/venv/bin/python -c "import matplotlib" 2>/dev/null || $(BUILD)/venv/bin/pip install -q matplotlib
+	$(BUILD)/venv/bin/python doc/plots.py
