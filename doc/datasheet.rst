@@ -244,6 +244,7 @@ These rows of the specification are not met on the extracted core. Each is liste
 - The undershoot for a 10 uA to 2 mA step in 1 us is 200 to 224 mV against 150 mV. The pass current starts from about 15 uA, where MP's transconductance is small, and needs about 200 ns to catch the ramp.
 - The release overshoot for 2 mA to 10 uA in 1 us is 173 to 175 mV against 150 mV.
 - At the slow corner and -20 C with 2 mA, the output peaks at 1.45 V after enable and settles in 55 us against 20 us. With no load it peaks at 1.41 V and settles in 48.5 us. Every other corner and temperature settles in 7 to 19 us with a peak below 1.29 V.
+- At the end of a self-test the 1.5 mA leg turns off within nanoseconds, and vout rises to 1.40 V for a few microseconds after test_on has fallen (tt, ``doc/plot_selftest.png``). Within a run, the 0.5 mA leg's edge dips vout to 0.97 V for well under a microsecond, which the window sees but the sequencer does not sample. Keep loads that cannot take this off vout during a self-test.
 - The supply rejection at 100 kHz is about -1 dB, against the stretch goal of 20 dB, because the loop has no gain left there.
 
 The sequencer's routed layout is timed at the slow and fast corners with a 5 % derate, and its flow's own ``make lvs`` is not run, because the kit's deck cannot read a resistor of the cells' CDL. The sequencer's layout is therefore checked for routing and timing only.
