@@ -143,7 +143,7 @@ The regulator needs no external capacitor. Do not add a large capacitor on vout 
 Enabling the regulator
 ----------------------
 
-Raise en to vin. The beta multiplier leaves its zero state within about 2 us, the OTA's start-up assist brings vout into its 2 % band, and the loop settles. Hold the load at its lowest until vout has settled if you need the start-up peak below 1.30 V at every corner (see Known limits). With en low, the bias is off, the pass gate is pulled to vin and vout is not driven.
+Raise en to vin. The beta multiplier leaves its zero state, the OTA's start-up assist brings vout toward its set point, and the loop settles within 2 % in 7 to 19 us at every corner and temperature but one. At the slow corner and -20 C the output peaks at 1.41 to 1.45 V and takes up to 55 us (see Known limits), so start a self-test no sooner than 60 us after enable. With en low, the bias is off, the pass gate is pulled to vin and vout is not driven.
 
 Running the self-test
 ---------------------
@@ -168,12 +168,12 @@ Hold the regulator enabled with no load of your own, release rst_n, and give the
    * - 9 to 12
      - as 1 to 4, but vout was above 1.30 V (bit 3 set)
 
-When two legs fail, the status names the first.
+When two legs fail, the status names the first. ``doc/selftest_record.rst`` records the sequencer against the real-number models at ten start phases, both ends of the comparator delay and every leg failing low and high, with the run length and status of each case.
 
 Electrical characteristics
 --------------------------
 
-Each figure below is the minimum, the value at the typical corner and the maximum over the three sign-off corners (tt: 1.8 V, 27 C; slow: ss, 1.5 V, -20 C, high resistance and capacitance; fast: ff, 1.95 V, 85 C, low resistance and capacitance), over the temperatures and loads named in the condition, and over the mismatch samples where a row has them. The last column names where the minimum and the maximum were found. Source "extracted" means that ``ldo_core`` was simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. The model rows come from the real-number model with its parameters taken at that corner. Every value was made by the run that the table names, and none was typed in.
+Each figure below is the minimum, the value at the typical corner and the maximum over the three sign-off corners (tt: 1.8 V, 27 C; slow: ss, 1.5 V, -20 C, high resistance and capacitance; fast: ff, 1.95 V, 85 C, low resistance and capacitance), over the temperatures and loads named in the condition, and over the mismatch samples where a row has them. The last column names where the minimum and the maximum were found. Source "extracted" means that ``ldo_core`` was simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. The model rows come from the real-number model with its parameters taken at that corner. The sequencer's rows run once and are listed under tt, where the testbenches need no analog corner and the flow times its own slow and fast libraries. Every value was made by the run that the table names, and none was typed in.
 
 .. include:: electrical.rst
 
@@ -231,7 +231,7 @@ The gate slew is taken on a ramp of the same slope as the step, because the sink
 Layout
 ------
 
-Only the regulator core ``ldo_core`` is drawn. It measures 211 by 101 um (21,398 um2), with its ports labelled on metal3 at the right edge. The output capacitor (about 50,000 um2 of cap_mim_m3_1), the divider, the bias and the self-test blocks are schematic, and their area is not included. The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/run.sh``) at 72 by 72 um.
+Only the regulator core ``ldo_core`` is drawn. It measures 211 by 101 um (21,398 um2), with its ports labelled on metal3 at the right edge. The output capacitor (about 50,000 um2 of cap_mim_m3_1), the divider, the bias and the self-test blocks are schematic, and their area is not included. The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/run.sh``) on a die of about 72 by 72 um.
 
 .. image:: ldo_core_layout.png
    :alt: layout of ldo_core

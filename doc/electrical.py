@@ -7,33 +7,46 @@ import re
 import sys
 from pathlib import Path
 
-# row, parameter, condition, unit, digits
+# row, bench, parameter, condition, unit, digits
 ROWS = [
-    ("quiescent_current", "Quiescent current", "no load, enabled, test off", "uA", 2),
-    ("quiescent_current_slow_hot", "Quiescent current (stretch)", "slow corner at 85 C", "uA", 2),
-    ("line_drop", "Line drop", "2 mA, input 1.8 V to 1.5 V", "mV", 2),
-    ("load_regulation", "Load regulation", "10 uA to 2 mA", "mV", 2),
-    ("undershoot", "Undershoot", "10 uA to 2 mA in 1 us", "mV", 1),
-    ("release_overshoot", "Release overshoot", "2 mA to 10 uA in 1 us", "mV", 1),
-    ("release_dip", "Release dip", "after the release overshoot", "mV", 1),
-    ("supply_rejection", "Supply rejection", "1 kHz, 2 mA", "dB", 1),
-    ("supply_rejection_100k", "Supply rejection (stretch)", "100 kHz, 2 mA", "dB", 2),
-    ("phase_margin", "Phase margin", "10 uA and 2 mA", "deg", 1),
-    ("loop_margin_no_load", "Phase margin", "no load", "deg", 1),
-    ("output_accuracy", "Output error", "10 uA, mismatch samples, untrimmed", "%", 2),
-    ("noload_ripple", "No-load ripple", "peak to peak, -20, 27 and 85 C", "mV", 2),
-    ("startup_settling", "Start-up settling to 2 %", "0 and 2 mA, -20 and 85 C", "us", 1),
-    ("startup_peak", "Start-up peak", "0 and 2 mA, -20 and 85 C", "V", 3),
-    ("startup_output", "Settled output after start-up", "0 and 2 mA, -20 and 85 C", "V", 3),
-    ("startup_bias", "Bias branch 20 us after enable", "0 and 2 mA, -20 and 85 C", "nA", 1),
-    ("load_leg_10u", "Load leg 0 error", "10 uA leg alone", "%", 1),
-    ("load_leg_500u", "Load leg 1 error", "0.5 mA leg alone", "%", 1),
-    ("load_leg_1m", "Load leg 2 error", "1 mA leg alone", "%", 1),
-    ("load_leg_1m5", "Load leg 3 error", "1.5 mA leg alone", "%", 1),
-    ("self_test_cycles", "Self-test length", "start pin to pass flag", "cycles", 0),
-    ("model_agreement", "Model undershoot error", "against the transistors", "%", 1),
-    ("model_undershoot", "Model undershoot", "10 uA to 2 mA in 1 us", "mV", 1),
+    ("quiescent_current", "iq", "Quiescent current", "no load, enabled, test off", "uA", 2),
+    ("quiescent_current_slow_hot", "iq", "Quiescent current (stretch)", "slow corner at 85 C", "uA", 2),
+    ("line_drop", "line", "Line drop", "2 mA, input 1.8 V to 1.5 V", "mV", 2),
+    ("load_regulation", "load", "Load regulation", "10 uA to 2 mA", "mV", 2),
+    ("undershoot", "step", "Undershoot", "10 uA to 2 mA in 1 us", "mV", 1),
+    ("release_overshoot", "release", "Release overshoot", "2 mA to 10 uA in 1 us", "mV", 1),
+    ("release_dip", "release", "Release dip", "after the release overshoot", "mV", 1),
+    ("supply_rejection", "psr", "Supply rejection", "1 kHz, 2 mA", "dB", 1),
+    ("supply_rejection_100k", "psr", "Supply rejection (stretch)", "100 kHz, 2 mA", "dB", 2),
+    ("phase_margin", "loop", "Phase margin", "10 uA and 2 mA", "deg", 1),
+    ("loop_margin_no_load", "loop", "Phase margin", "no load", "deg", 1),
+    ("output_accuracy", "dc", "Output error", "10 uA, mismatch samples, untrimmed", "%", 2),
+    ("noload_ripple", "noload", "No-load ripple", "peak to peak, -20, 27 and 85 C", "mV", 2),
+    ("startup_settling", "startup", "Start-up settling to 2 %", "0 and 2 mA, -20 and 85 C", "us", 1),
+    ("startup_peak", "startup", "Start-up peak", "0 and 2 mA, -20 and 85 C", "V", 3),
+    ("startup_output", "startup", "Settled output after start-up", "0 and 2 mA, -20 and 85 C", "V", 3),
+    ("startup_bias", "startup", "Bias branch 20 us after enable", "0 and 2 mA, -20 and 85 C", "nA", 1),
+    ("load_leg_10u", "legs", "Load leg 0 error", "10 uA leg alone", "%", 1),
+    ("load_leg_500u", "legs", "Load leg 1 error", "0.5 mA leg alone", "%", 1),
+    ("load_leg_1m", "legs", "Load leg 2 error", "1 mA leg alone", "%", 1),
+    ("load_leg_1m5", "legs", "Load leg 3 error", "1.5 mA leg alone", "%", 1),
+    ("self_test_cycles", "selftest", "Self-test length", "start pin to pass flag", "cycles", 0),
+    ("model_agreement", "model", "Model undershoot error", "against the transistors", "%", 1),
+    ("model_undershoot", "model", "Model undershoot", "10 uA to 2 mA in 1 us", "mV", 1),
+    ("logic_bench", "logic", "Sequencer testbench failures", "every run of the testbench", "count", 0),
+    ("logic_reset", "logic", "Unknown outputs after reset", "Icarus, unknown inputs", "count", 0),
+    ("logic_setup_slack", "flow", "Sequencer setup slack", "1 MHz, ss_100C_1v40, 5 % derate", "ns", 1),
+    ("logic_hold_slack", "flow", "Sequencer hold slack", "ff_n40C_1v95, 5 % derate", "ns", 3),
+    ("logic_routing", "flow", "Sequencer routing violations", "after detailed routing", "count", 0),
 ]
+
+# sources of the benches that simulate no transistors
+OWN_SOURCES = {
+    "logic": "RTL with the real-number models",
+    "flow": "routed sequencer, the flow's own extraction",
+}
+
+EXTRACTED_MARK = "ldo_core, extracted by Magic"
 
 MODEL_FIGURES = [
     ("iq_ua", "Quiescent current", "uA", 2),
@@ -51,7 +64,7 @@ def read_values(path):
     values = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        missing = {"row", "where", "value", "netlist"} - set(reader.fieldnames or [])
+        missing = {"row", "where", "value"} - set(reader.fieldnames or [])
         if missing:
             raise SystemExit(f"electrical: {path} has no column {', '.join(sorted(missing))}")
         for line in reader:
@@ -59,24 +72,32 @@ def read_values(path):
                 value = float(line["value"])
             except ValueError:
                 continue
-            values.setdefault(line["row"], []).append((line["where"], value, line["netlist"]))
+            values.setdefault(line["row"], []).append((line["where"], value))
     return values
 
 
-def source_of(netlists):
-    kinds = {netlist.strip().lower() for netlist in netlists}
-    if kinds <= {"extracted", "layout", "pex", "c"}:
-        return "extracted"
-    if kinds == {"schematic"}:
-        return "schematic"
-    return ", ".join(sorted(kinds))
+def source_of(spec, bench):
+    """Extracted when every run of the bench simulated the core from its layout."""
+    if bench in OWN_SOURCES:
+        return OWN_SOURCES[bench]
+    netlists = sorted((spec / bench).glob("*/cells.spice"))
+    if not netlists:
+        raise SystemExit(f"electrical: no netlist of bench {bench} in {spec}")
+    extracted = [EXTRACTED_MARK in path.read_text() for path in netlists]
+    if all(extracted):
+        kind = "extracted"
+    elif not any(extracted):
+        kind = "schematic"
+    else:
+        raise SystemExit(f"electrical: bench {bench} mixes extracted and schematic runs")
+    return f"model, parameters {kind}" if bench == "model" else kind
 
 
 def cell(value, digits):
     return f"{value:.{digits}f}"
 
 
-def electrical_table(values, run):
+def electrical_table(values, spec, run):
     lines = [
         ".. This table is generated by doc/electrical.py from the values of "
         f"{run}. Do not edit it by hand.",
@@ -93,7 +114,7 @@ def electrical_table(values, run):
         "     - Source",
         "     - Min at, max at",
     ]
-    for row, parameter, condition, unit, digits in ROWS:
+    for row, bench, parameter, condition, unit, digits in ROWS:
         points = values.get(row)
         if not points:
             raise SystemExit(f"electrical: the run has no value of {row}")
@@ -107,7 +128,7 @@ def electrical_table(values, run):
             f"     - {cell(typical[0][1], digits) if typical else 'not run'}",
             f"     - {cell(high[1], digits)}",
             f"     - {unit}",
-            f"     - {source_of(point[2] for point in points)}",
+            f"     - {source_of(spec, bench)}",
             f"     - {low[0]}; {high[0]}",
         ]
     return lines
@@ -153,7 +174,7 @@ def main():
     run = Path(arguments.run)
     print(f"electrical: reading {run / 'spec' / 'values.csv'}")
     values = read_values(run / "spec" / "values.csv")
-    Path(arguments.output).write_text("\n".join(electrical_table(values, arguments.name)) + "\n")
+    Path(arguments.output).write_text("\n".join(electrical_table(values, run / "spec", arguments.name)) + "\n")
     print(f"electrical: wrote {arguments.output}")
     Path(arguments.model_output).write_text(
         "\n".join(model_table(run / "spec" / "model", arguments.name)) + "\n")

@@ -125,6 +125,15 @@ Gate slew from a hard step
 Gate slew as the steepest relative rate
    The steepest relative rate of the pass current under a 2 us edge gave 0.7 % at tt but 77.6 % at the slow corner and 66.3 % at the fast corner, where the rate was 6.9 and 25.7 decades/us against about 10 in the 1 us step. At the fast corner the sink's rate jumps to 25 decades/us only beyond 170 mV of dip, after the dip has mostly formed, and at the slow corner the 2 us edge never reached the rate of the 1 us edge. The slew is now the relative rate at the moment vout has dipped 150 mV, under a ramp of the step's own slope (10 uA to 1 mA at 2 mA/us), and the model's sink reaches its full rate at 100 mV of dip, as the transistor runs show.
 
+Model output with nothing to drain it
+   The first model drew its quiescent current from vin only, so at no load nothing pulled vout down. After enable it rose to 1.509 V in about 2 us and stayed there, which the logic testbench's power-up check caught. The model now carries the divider and floor sink on vout (2 uA at 1.2 V), and its class-AB paths stay off until vout first reaches its set point.
+
+Shorted leg held by the model
+   The logic testbench first shorted a leg through 20 Ohm. With a dropout resistance of about 10 Ohm the model held vout at 1.156 V against it, so no leg failed low. A real short keeps only the switch and contacts, so the testbench now uses 2 Ohm, which pulls vout far below 1.10 V.
+
+Release in the model
+   A leg turned off within nanoseconds takes the model's output to vin (1.8 V), because its pull-up lowers the pass current only by a share of itself per second, and only the 2 uA floor brings vout back (within 22 cycles in ``doc/selftest_record.rst``). The transistors peak at 1.40 V in the same event (``doc/plot_selftest.png``), and the model's 1 us release reads 84 mV against 173 mV. The model is therefore held only to the undershoot, and the datasheet says so.
+
 Limits still missed
 -------------------
 

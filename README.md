@@ -23,40 +23,50 @@ A production tester raises `start` to run the built-in self-test. The sequencer 
 
 ## Results
 
+The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), is the user guide for an integrator, with the ports, the self-test, the electrical table with minimum, typical and maximum of every figure, the curves and the known limits.
+
 The core `ldo_core` is drawn (see Layout below), and every row is simulated with the core extracted from its layout, capacitance only. The other blocks are simulated from their schematics with the estimated wire loads of `livfold.spice`. The three locked corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -20 C, high resistance and capacitance) and fast (ff, 1.95 V, 85 C, low resistance and capacitance).
 
-The schematic column comes from `signoff run signoff/livfold.toml` of the previous build, before the core was drawn, the enable buffers and divider clamps were added and the boosts were halved. The extracted columns come from `signoff run signoff/livfold.toml` of this build, as CI runs it. The worst column gives the worst value over every corner, condition and mismatch sample with its place. Rows marked open are listed in `signoff/pending`.
+Every figure below comes from `signoff run signoff/livfold.toml` in the CI run of commit 6e758f6 on a clean clone, the same run from which `doc/electrical.py` generated the datasheet's tables `doc/electrical.rst` and `doc/model_parameters.rst`. The worst column gives the worst value over every corner, condition and mismatch sample with its place. Rows marked open are listed in `signoff/pending`.
 
-| row | limit | schematic, worst | extracted, tt | extracted, worst | status |
-|---|---|---|---|---|---|
-| quiescent current, no load, test off | at most 10 uA at tt | 5.25 uA | 5.24 uA | 5.24 uA (tt) | met |
-| quiescent current, slow at 85 C (stretch) | at most 6 uA | 5.02 uA |  | 5.00 uA (slow 85) | met |
-| line drop at 2 mA, 1.8 V to 1.5 V input | at most 20 mV | 2.23 mV (fast) | 0.44 mV | 2.47 mV (fast) | met |
-| load regulation, 10 uA to 2 mA | at most 30 mV | 2.08 mV (fast) | 0.12 mV | 2.18 mV (fast) | met |
-| undershoot, 10 uA to 2 mA in 1 us | at most 150 mV | 173.9 mV (slow) | 216.6 mV | 223.6 mV (slow) | open |
-| supply rejection at 1 kHz, 2 mA | at least 35 dB | 41.7 dB (fast) | 48.8 dB | 39.7 dB (fast) | met |
-| supply rejection at 100 kHz, 2 mA (stretch) | at least 20 dB | -0.6 dB (tt) | -0.79 dB | -0.86 dB (fast) | missed |
-| phase margin at 10 uA and 2 mA | at least 45 deg | 61.4 deg (slow, 10 uA) | 61.5 deg | 60.6 deg (slow 10u) | met |
-| phase margin at no load (design figure) | at least 45 deg | 63.0 deg (slow) | 64.7 deg | 63.2 deg (slow) | met |
-| output error at 10 uA, 20 mismatch samples a corner | at most 3 % | 2.40 % (slow) | 0.21 % | 2.59 % (fast sample 16) | met |
-| start-up settling to 2 %, 0 and 2 mA, -20 and 85 C | at most 20 us | 59.7 us (fast, 0 A, -20 C) | 16.9 us | 55.0 us (slow 2m -20) | open |
-| bias branch 20 us after enable | at least 50 nA | 151.4 nA (slow, -20 C) | 173.9 nA | 151.3 nA (slow 2m -20) | met |
-| settled output after start-up | 1.10 to 1.30 V | 1.186 V (fast, 2 mA, 85 C) | 1.209 V | 1.284 V (slow 2m -20) | met |
-| output peak after enable | at most 1.30 V | not measured | 1.236 V | 1.451 V (slow 2m -20) | open |
-| no-load ripple, 110 us, -20, 27 and 85 C | at most 10 mV | not measured | 0.06 mV | 1.89 mV (slow -20) | met |
-| load leg error, 10 uA | at most 25 % | 11.1 % (slow) | 2.1 % | 10.7 % (slow) | met |
-| load leg error, 0.5 mA | at most 25 % | 11.0 % (slow) | 2.0 % | 11.0 % (slow) | met |
-| load leg error, 1 mA | at most 25 % | 11.1 % (slow) | 2.0 % | 11.1 % (slow) | met |
-| load leg error, 1.5 mA | at most 25 % | 11.1 % (slow) | 2.0 % | 11.1 % (slow) | met |
-| release overshoot, 2 mA to 10 uA in 1 us | at most 150 mV | 144.6 mV (tt) | 173.4 mV | 174.8 mV (fast) | open |
-| release dip after the overshoot | at most 150 mV | 58.5 mV (slow) | 9.3 mV | 9.3 mV (tt) | met |
-| self-test pass, whole circuit at tt | pass | pass | pass | | met |
-| self-test pass, every corner, 3 mismatch samples each | pass | pass in all 9 | pass | pass in all 9 | met |
-| self-test cycles, start to pass flag | at most 200 | 148 | 148 | 148 (tt sample 1) | met |
-| self-test with the bias held off | fail at leg 1 | fail at leg 1 at every corner | fail at leg 1 | fail at leg 1 at every corner | met |
-| model agreement, sequencer bench, reset test, flow slack and routing | | | | | open, not built |
+| row | limit | extracted, tt | extracted, worst | status |
+|---|---|---|---|---|
+| quiescent current, no load, test off | at most 10 uA at tt | 5.24 uA | 5.24 uA (tt) | met |
+| quiescent current, slow at 85 C (stretch) | at most 6 uA | | 5.00 uA (slow 85) | met |
+| line drop at 2 mA, 1.8 V to 1.5 V input | at most 20 mV | 0.44 mV | 2.47 mV (fast) | met |
+| load regulation, 10 uA to 2 mA | at most 30 mV | 0.12 mV | 2.18 mV (fast) | met |
+| undershoot, 10 uA to 2 mA in 1 us | at most 150 mV | 216.6 mV | 223.6 mV (slow) | open |
+| supply rejection at 1 kHz, 2 mA | at least 35 dB | 48.8 dB | 39.7 dB (fast) | met |
+| supply rejection at 100 kHz, 2 mA (stretch) | at least 20 dB | -0.79 dB | -0.86 dB (fast) | missed |
+| phase margin at 10 uA and 2 mA | at least 45 deg | 61.5 deg | 60.6 deg (slow 10u) | met |
+| phase margin at no load (design figure) | at least 45 deg | 64.7 deg | 63.2 deg (slow) | met |
+| output error at 10 uA, 20 mismatch samples a corner | at most 3 % | 0.21 % | 2.59 % (fast sample 16) | met |
+| start-up settling to 2 %, 0 and 2 mA, -20 and 85 C | at most 20 us | 16.9 us | 55.0 us (slow 2m -20) | open |
+| bias branch 20 us after enable | at least 50 nA | 173.9 nA | 151.3 nA (slow 2m -20) | met |
+| settled output after start-up | 1.10 to 1.30 V | 1.209 V | 1.284 V (slow 2m -20) | met |
+| output peak after enable | at most 1.30 V | 1.236 V | 1.451 V (slow 2m -20) | open |
+| no-load ripple, 110 us, -20, 27 and 85 C | at most 10 mV | 0.06 mV | 1.89 mV (slow -20) | met |
+| load leg error, 10 uA | at most 25 % | 2.1 % | 10.7 % (slow) | met |
+| load leg error, 0.5 mA | at most 25 % | 2.0 % | 11.0 % (slow) | met |
+| load leg error, 1 mA | at most 25 % | 2.0 % | 11.1 % (slow) | met |
+| load leg error, 1.5 mA | at most 25 % | 2.0 % | 11.1 % (slow) | met |
+| release overshoot, 2 mA to 10 uA in 1 us | at most 150 mV | 173.4 mV | 174.8 mV (fast) | open |
+| release dip after the overshoot | at most 150 mV | 9.3 mV | 9.3 mV (tt) | met |
+| self-test pass, whole circuit at tt | pass | pass | | met |
+| self-test pass, every corner, 3 mismatch samples each | pass | pass | pass in all 9 | met |
+| self-test cycles, start to pass flag | at most 200 | 148 | 148 (tt sample 1) | met |
+| self-test with the bias held off | fail at leg 1 | fail at leg 1 | fail at leg 1 at every corner | met |
+| model undershoot against the transistors | within 20 % | 3.8 % | 3.8 % (tt) | met |
+| model's own undershoot | at most 150 mV | 208.3 mV | 220.1 mV (slow) | open |
+| sequencer testbench failures, around the models | 0 | 0 | | met |
+| unknown sequencer outputs after reset, Icarus | 0 | 0 | | met |
+| sequencer setup slack, ss_100C_1v40, 5 % derate | at least 0 ns | 496.2 ns | | met |
+| sequencer hold slack, ff_n40C_1v95, 5 % derate | at least 0 ns | 0.170 ns | | met |
+| sequencer routing violations | 0 | 0 | | met |
 
-The crossings of process, supply, temperature and passives beyond the three corners are recorded in `doc/crossings.rst`, and 100 mismatch samples of the output error at each corner in `doc/mismatch.rst`. Both are schematic runs made by `make crossings` and `make mismatch`.
+The model's parameters at each corner are in the datasheet. The same run plants three faults, each caught: the bias without its start-up branch (`startup_bias`), the output capacitor at half its array (`model_agreement`) and the sequencer keeping the last failing leg in its status (`logic_bench`). `signoff run signoff/ldo_core.toml` plants the fourth, in the layout (see below).
+
+The crossings of process, supply, temperature and passives beyond the three corners are recorded in `doc/crossings.rst`, and 100 mismatch samples of the output error at each corner in `doc/mismatch.rst`. Both are schematic runs made by `make crossings` and `make mismatch`. `doc/selftest_record.rst` holds the self-test at every start phase, leg fault and comparator delay, run on the real-number models by `make selftest-record`.
 
 ## Layout
 
@@ -110,7 +120,7 @@ You need the tools below on PATH and the sky130A kit under `$PDK_ROOT`.
 | `make selftest-record` | runs the self-test on the real-number models at every start phase, fault and comparator delay, and writes `doc/selftest_record.rst` (outside CI) |
 | `make plots` | reruns the benches behind the datasheet's curves and draws them into `doc/` (outside CI) |
 
-`make check` is the test command, and CI (`.ci/run`) runs exactly it, then prints `signoff/pending`. On a clean clone with 8 cores it took 26 minutes (1538 s), with a sweep running beside it.
+`make check` is the test command, and CI (`.ci/run`) runs exactly it, then prints `signoff/pending`. On a clean clone with 8 cores and an empty HOME it took 29 minutes (1732 s) for commit 6e758f6.
 
 ## Tools
 
@@ -143,4 +153,6 @@ You need the tools below on PATH and the sky130A kit under `$PDK_ROOT`.
 
 ## Status
 
-The whole circuit runs on transistors with the core drawn and extracted, and its self-test passes at every corner. Four rows of the specification are still missed on the extracted core: the undershoot, the release overshoot, and the start-up settling time and peak at the slow corner and -20 C. The real-number model, the sequencer's logic bench, reset test and flow, two planted faults and the datasheet are not built yet. Each of these is listed in `signoff/pending` with its reason and best figure, `doc/failures.rst` records every attempt, and CI prints the list.
+The whole specification is built. The circuit runs on transistors with the core drawn and extracted, its self-test passes at every corner, the real-number model agrees with the transistors' undershoot within 4 % at every corner, and the sequencer passes its testbench, its reset test and its flow. Four rows of the specification are still missed on the extracted core: the undershoot, the release overshoot, and the start-up settling time and peak at the slow corner and -20 C. The model's own undershoot row follows the first of them. Each is listed in `signoff/pending` with its best figure, `doc/failures.rst` records every attempt, and CI prints the list.
+
+The flow's own `make lvs` is not run, because the kit's deck cannot read a resistor of the cells' CDL, so the sequencer's layout is checked for routing and timing only.
