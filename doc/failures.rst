@@ -159,7 +159,7 @@ Undershoot at the slow corner (``undershoot``)
    2. A stronger boost and a faster detector reached 159 mV in hand runs, but start-up then climbed in overshooting steps. Dropped.
    3. The pull-up limiter of attempt 7 above raised it to 176.3 mV, as the copy loads the pass gate. Dropped.
 
-   On the extracted core the real-number model explains the figure. The pass current rests near 15 uA before the step, and it must grow about 27 times before it catches the ramp, at about 10 decades/us once vout has dipped 150 mV. With the tt parameters of ``signoff sim signoff/livfold.toml model`` (hand runs of ``model/step_tb.sv`` with a changed resting load or slew), the model's undershoot falls from 208 to 169 mV with 5 uA more resting load (about what the 10 uA quiescent limit leaves at tt), to 143 mV with 10 uA more, and to 138 mV with a slew of 14 instead of 10 decades/us. Meeting 150 mV therefore takes either about 10 uA more resting pass current, which puts the quiescent current near 15 uA against its 10 uA limit, or a sink about 40 % faster, which the level-sensed boosts reached only at the strengths that cycle at no load on the extracted core (attempt 15).
+   On the extracted core the real-number model explains the figure. The pass current rests near 15 uA before the step, and it must grow about 27 times before it catches the ramp, at about 10 decades/us once vout has dipped 150 mV. With the tt parameters of ``signoff sim signoff/livfold.toml model`` (hand runs of ``model/step_tb.sv`` with a changed resting load or slew), the model's undershoot falls from 208 to 169 mV with 5 uA more resting load (about what the 10 uA quiescent limit leaves at tt), to 143 mV with 10 uA more, and to 138 mV with a slew of 14 instead of 10 decades/us. Meeting 150 mV therefore takes either about 10 uA more resting pass current, which puts the quiescent current near 15 uA against its 10 uA limit, or a sink about 40 % faster. The first build's boosts, at twice today's strength, did not give that on the extracted core (214 mV at tt) and cycled at no load (attempt 15).
 
 Slope-sensed class-AB paths (``noload_ripple``, ``startup_peak``, ``startup_settling``, ``undershoot``)
    The core still carries the level-sensed dip and rise detectors of the first build. On the schematic the no-load limit cycle reads 174 mV at the fast corner and -20 C and 197 mV at 27 C, and the start-up peak reaches 1.32 V at the fast corner with no load. Seven attempts replaced the detectors with senses that answer the slope of vout through a MIM coupling capacitor into the source of a common-gate device. Each was run with plain ngspice decks built from the benches at one corner each (schematic, typical passives at the named process, supply and temperature). None met every row, so none was merged.
