@@ -143,7 +143,7 @@ The regulator needs no external capacitor. Do not add a large capacitor on vout 
 Enabling the regulator
 ----------------------
 
-Raise en to vin. The beta multiplier leaves its zero state, the OTA's start-up assist brings vout toward its set point, and the loop settles within 2 % in 7 to 19 us at every corner and temperature but one. At the slow corner and -20 C the output peaks at 1.41 to 1.45 V and takes up to 55 us (see Known limits), so start a self-test no sooner than 60 us after enable. With en low, the bias is off, the pass gate is pulled to vin and vout is not driven.
+Raise en to vin. The beta multiplier leaves its zero state, the OTA's start-up assist brings vout toward its set point, and the loop settles within 2 % in 7 to 19 us at every corner and temperature but one. At the slow corner and -20 C the output peaks at 1.41 to 1.45 V and takes up to 55 us (extracted core, in the run that the electrical table names; see Known limits), so start a self-test no sooner than 60 us after enable. With en low, the bias is off, the pass gate is pulled to vin and vout is not driven.
 
 Running the self-test
 ---------------------
@@ -231,7 +231,7 @@ The gate slew is taken on a ramp of the same slope as the step, because the sink
 Layout
 ------
 
-Only the regulator core ``ldo_core`` is drawn. It measures 211 by 101 um (21,398 um2), with its ports labelled on metal3 at the right edge. The output capacitor (about 50,000 um2 of cap_mim_m3_1), the divider, the bias and the self-test blocks are schematic, and their area is not included. The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/run.sh``) on a die of about 72 by 72 um.
+Only the regulator core ``ldo_core`` is drawn. It measures 211 by 101 um (21,398 um2 in the same CI run's ``signoff run signoff/ldo_core.toml``), with its ports labelled on metal3 at the right edge. The output capacitor (about 50,000 um2 of cap_mim_m3_1), the divider, the bias and the self-test blocks are schematic, and their area is not included. The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/run.sh``), which placed it on a die of about 72 by 72 um in the runs made while the flow was built.
 
 .. image:: ldo_core_layout.png
    :alt: layout of ldo_core
@@ -239,12 +239,12 @@ Only the regulator core ``ldo_core`` is drawn. It measures 211 by 101 um (21,398
 Known limits
 ------------
 
-These rows of the specification are not met on the extracted core. Each is listed in ``signoff/pending`` with its best figure, and ``doc/failures.rst`` records the attempts.
+These rows of the specification are not met on the extracted core. The figures come from the run that the electrical table names, unless a plot is cited. Each row is listed in ``signoff/pending`` with its best figure, and ``doc/failures.rst`` records the attempts.
 
 - The undershoot for a 10 uA to 2 mA step in 1 us is 200 to 224 mV against 150 mV. The pass current starts from about 15 uA, where MP's transconductance is small, and needs about 200 ns to catch the ramp.
 - The release overshoot for 2 mA to 10 uA in 1 us is 173 to 175 mV against 150 mV.
 - At the slow corner and -20 C with 2 mA, the output peaks at 1.45 V after enable and settles in 55 us against 20 us. With no load it peaks at 1.41 V and settles in 48.5 us. Every other corner and temperature settles in 7 to 19 us with a peak below 1.29 V.
-- At the end of a self-test the 1.5 mA leg turns off within nanoseconds, and vout rises to 1.40 V for a few microseconds after test_on has fallen (tt, ``doc/plot_selftest.png``). Within a run, the 0.5 mA leg's edge dips vout to 0.97 V for well under a microsecond, which the window sees but the sequencer does not sample. Keep loads that cannot take this off vout during a self-test.
+- At the end of a self-test the 1.5 mA leg turns off within nanoseconds, and vout rises to 1.40 V for a few microseconds after test_on has fallen (extracted core at tt, in the ``make plots`` run behind ``doc/plot_selftest.png``). Within a run, the 0.5 mA leg's edge dips vout to 0.97 V for well under a microsecond, which the window sees but the sequencer does not sample. Keep loads that cannot take this off vout during a self-test.
 - The supply rejection at 100 kHz is about -1 dB, against the stretch goal of 20 dB, because the loop has no gain left there.
 
 The sequencer's routed layout is timed at the slow and fast corners with a 5 % derate, and its flow's own ``make lvs`` is not run, because the kit's deck cannot read a resistor of the cells' CDL. The sequencer's layout is therefore checked for routing and timing only.

@@ -132,7 +132,13 @@ Shorted leg held by the model
    The logic testbench first shorted a leg through 20 Ohm. With a dropout resistance of about 10 Ohm the model held vout at 1.156 V against it, so no leg failed low. A real short keeps only the switch and contacts, so the testbench now uses 2 Ohm, which pulls vout far below 1.10 V.
 
 Release in the model
-   A leg turned off within nanoseconds takes the model's output to vin (1.8 V), because its pull-up lowers the pass current only by a share of itself per second, and only the 2 uA floor brings vout back (within 22 cycles in ``doc/selftest_record.rst``). The transistors peak at 1.40 V in the same event (``doc/plot_selftest.png``), and the model's 1 us release reads 84 mV against 173 mV. The model is therefore held only to the undershoot, and the datasheet says so.
+   A leg turned off within nanoseconds takes the model's output to vin (1.8 V), because its pull-up lowers the pass current only by a share of itself per second, and only the 2 uA floor brings vout back (within 22 cycles in ``doc/selftest_record.rst``). The transistors peak at 1.40 V in the same event (``doc/plot_selftest.png``), and in a hand run of the model with the tt parameters a 1 us release read 84 mV against 173 mV on the transistors. The model is therefore held only to the undershoot, and the datasheet says so.
+
+Enable above its buffer's supply in the dropout run
+   The model's dropout operating point lowered vin to 1.2 V while its enable drive stayed at the corner's supply, which put the kit buffer's input up to 0.75 V above its own supply, as in the line bench before. The enable drive now follows vin there too. At tt the dropout resistance read 9.514 Ohm both ways.
+
+Slew window before the edge
+   The slew measurement first averaged vout over the microsecond before the load edge, but the slew deck saves data only from 109 us, 1 us before the 110 us edge, so the window's start fell just outside the data and every corner failed. It now averages over the half microsecond before the edge.
 
 Limits still missed
 -------------------

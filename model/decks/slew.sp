@@ -1,4 +1,4 @@
-* Livfold pass-gate slew under a hard load step
+* Livfold pass-gate slew under a load ramp
 
 vsupply supply 0 {vdd}
 rsupply supply vin 1

@@ -33,7 +33,9 @@ let ratio = abs(v(vout)/v(supply))
 wrdata rejection.txt ratio
 
 * pass device fully on, with the input below the set point
+* The enable drive follows the input, so the kit buffer's input stays within its supply.
 alter vsupply dc = 1.2
+alter venable dc = 1.2
 op
 let drop_vin = v(vin)
 let drop_vout = v(vout)
