@@ -27,7 +27,7 @@ The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), is the user guide for a
 
 The core `ldo_core` is drawn (see Layout below), and every row is simulated with the core extracted from its layout, capacitance only. The other blocks are simulated from their schematics with the estimated wire loads of `livfold.spice`. The three locked corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -20 C, high resistance and capacitance) and fast (ff, 1.95 V, 85 C, low resistance and capacitance).
 
-Every figure below comes from `signoff run signoff/livfold.toml` in the CI run of commit 6e758f6 on a clean clone, the same run from which `doc/electrical.py` generated the datasheet's tables `doc/electrical.rst` and `doc/model_parameters.rst`. The worst column gives the worst value over every corner, condition and mismatch sample with its place. Rows marked open are listed in `signoff/pending`.
+Every figure below comes from `signoff run signoff/livfold.toml` in the CI run of commit 6cee862 on a clean clone, the same run from which `doc/electrical.py` generated the datasheet's tables `doc/electrical.rst` and `doc/model_parameters.rst`. The worst column gives the worst value over every corner, condition and mismatch sample with its place. Rows marked open are listed in `signoff/pending`.
 
 | row | limit | extracted, tt | extracted, worst | status |
 |---|---|---|---|---|
@@ -120,7 +120,7 @@ You need the tools below on PATH and the sky130A kit under `$PDK_ROOT`.
 | `make selftest-record` | runs the self-test on the real-number models at every start phase, fault and comparator delay, and writes `doc/selftest_record.rst` (outside CI) |
 | `make plots` | reruns the benches behind the datasheet's curves and draws them into `doc/` (outside CI) |
 
-`make check` is the test command, and CI (`.ci/run`) runs exactly it, then prints `signoff/pending`. On a clean clone with 8 cores and an empty HOME it took 29 minutes (1732 s) for commit 6e758f6.
+`make check` is the test command, and CI (`.ci/run`) runs exactly it, then prints `signoff/pending`. On a clean clone with 8 cores and an empty HOME it took 26 minutes (1574 s) for commit 6cee862.
 
 ## Tools
 
