@@ -28,16 +28,20 @@ layout:
 	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ldo_core.tcl </dev/null
 	test -s $(BUILD)/layout/ldo_core.gds
 
-# unit tests
-test: $(BUILD)/rtl/selftest_tb.vvp
-	$(PYTHON) -m pytest -v tests
+# unit tests, with pytest in build/venv
+test: $(BUILD)/rtl/selftest_tb.vvp $(BUILD)/venv/bin/pytest
+	$(BUILD)/venv/bin/python -m pytest -v tests
 
-# whole-circuit self-test at the typical corner
-selftest: rtl
+$(BUILD)/venv/bin/pytest:
+	test -x $(BUILD)/venv/bin/python || $(PYTHON) -m venv $(BUILD)/venv
+	$(BUILD)/venv/bin/pip install -q pytest
+
+# whole-circuit self-test at the typical corner, on the extracted core
+selftest: rtl layout
 	signoff sim $(CONFIG) selftest --corner tt
 
 # model against the transistors, sequencer benches and flow, one at a time while working
-model:
+model: layout
 	signoff sim $(CONFIG) model --corner tt
 
 logic:
@@ -101,6 +105,6 @@ selftest-record:
 
 # datasheet curves from bench runs on the extracted core, outside CI
 plots: rtl layout
-	test -x $(BUILD)/venv/bin/python || python3 -m venv $(BUILD)/venv
+	test -x $(BUILD)/venv/bin/python || $(PYTHON) -m venv $(BUILD)/venv
 	$(BUILD)/venv/bin/python -c "import matplotlib" 2>/dev/null || $(BUILD)/venv/bin/pip install -q matplotlib
 	$(BUILD)/venv/bin/python doc/plots.py

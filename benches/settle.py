@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Start-up settling time"""
+"""Output settling after an enable or load edge"""
 
+import argparse
 import math
 import os
 import sys
@@ -20,7 +21,7 @@ def read_columns(path):
         except ValueError:
             raise ValueError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
         if len(values) != 4 or not all(map(math.isfinite, values)):
-            raise ValueError(f"{path}:{number}: expected time vout time en, got {len(values)} values")
+            raise ValueError(f"{path}:{number}: expected time vout time edge signal, got {len(values)} values")
         rows.append(values)
     if len(rows) < 10:
         raise ValueError(f"{path}: only {len(rows)} rows, too few for a transient")
@@ -41,9 +42,23 @@ def rising_edge(times, values):
     raise ValueError("enable never rises")
 
 
-def settling_time(times, vout, enable):
-    """Seconds from the enable edge until vout stays within the band around its last sample."""
-    start = rising_edge(times, enable)
+def load_edge_end(times, load):
+    """Time at which the load reaches its final value at the end of its last edge."""
+    final = load[-1]
+    swing = max(abs(value - final) for value in load)
+    if swing == 0:
+        raise ValueError("the load never steps")
+
+    # find the last sample away from the final load
+    tolerance = 1e-3 * swing
+    last = max(index for index, value in enumerate(load) if abs(value - final) > tolerance)
+    if last + 2 >= len(times):
+        raise ValueError("the run ends at the load edge")
+    return times[last + 1]
+
+
+def settling_time(times, vout, start):
+    """Seconds from start until vout stays within the band around its last sample."""
     final = vout[-1]
     limit = BAND * abs(final)
     if limit == 0:
@@ -60,16 +75,29 @@ def settling_time(times, vout, enable):
     return times[last] + share * (times[last + 1] - times[last]) - start
 
 
+EDGES = {
+    "enable": (rising_edge, "startup.dat", "settle_us"),
+    "load": (load_edge_end, "step.dat", "recovery_us"),
+}
+
+
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
-    print(f"settle: reading {path}")
+    parser = argparse.ArgumentParser(description="Time for vout to stay within 2% of its last sample.")
+    parser.add_argument("path", nargs="?", help="wrdata file of time, vout, time and the edge signal")
+    parser.add_argument("--after", choices=sorted(EDGES), default="enable",
+                        help="rising enable, or the end of the last load edge")
+    args = parser.parse_args(argv[1:])
+    find_edge, file_name, figure = EDGES[args.after]
+    path = args.path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), file_name)
+
+    print(f"settle: reading {path}, timed from the {args.after} edge")
     try:
-        times, vout, enable = read_columns(path)
-        settle = settling_time(times, vout, enable)
+        times, vout, signal = read_columns(path)
+        settle = settling_time(times, vout, find_edge(times, signal))
     except (OSError, ValueError) as error:
         print(f"settle: cannot measure: {error}", file=sys.stderr)
         return 1
-    print(f"settle_us = {settle * 1e6:.4f}")
+    print(f"{figure} = {settle * 1e6:.4f}")
     return 0
 
 

@@ -4,6 +4,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param iload=0
 .param rload={iload > 0 ? 1.2/iload : 1e12}
+.param current_load=0
 
 * supply and reference
 vsupply supply 0 {vdd}
@@ -16,10 +17,11 @@ venable enable_drive 0 pwl(0 0 2u 0 2.005u {vdd})
 xbuf_en enable_drive 0 0 vin vin en sky130_fd_sc_hd__buf_2
 xbuf_test 0 0 0 vin vin test_on sky130_fd_sc_hd__buf_2
 
-* regulator with a resistive load
+* regulator with a resistive load, and an ideal current load present from time 0
 xdut vin vout vref en test_on 0 0 0 0 atb under over 0 livfold
 catb atb 0 1p
 rload vout 0 {rload}
+icurrent vout 0 {current_load}
 
 .control
 save v(vout) v(en) @m.xdut.xbias.xp_diode.msky130_fd_pr__pfet_01v8[id]

@@ -18,205 +18,108 @@ xpb_diode ib ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 xc_kick enb ib sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xpb_nref nref_d ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.1 uA into the NMOS reference
 xnb_diode nref_d nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference for the l=8 sink units, long to match them at 0.1 uA
-xpb_cas1 vcas ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 0.2 uA into the cascode bias diode
-xpb_cas2 vcas ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_cas vcas ib vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ two units, 0.2 uA into the cascode bias diode
 xnb_cas vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.73 V, fold node near 0.25 V
-xc_cas vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ holds vcas while the boost pulls the fold node down
+xc_cas vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ holds vcas while Cc pulls tens of microamperes through the cascode
 
 * OTA
-xpt_tail1 tail ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three units, a 0.3 uA tail
-xpt_tail2 tail ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpt_tail3 tail ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_ref da vref tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion even with the start-up boost
+xpt_tail tail ib vin vin sky130_fd_pr__pfet_01v8 w=12 l=2 nf=6 ad=1.74 as=1.74 pd=14 ps=14 $ six units, a 0.6 uA tail
+xp_ref da vref tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion at the whole tail
 xp_fb vctrl vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* load units w=1 l=4, five a side, the same units as the start-up detector
-xn_load_a1 da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_load_a2 da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_load_a3 da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_load_a4 da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_load_a5 da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_load_b1 vctrl da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_load_b2 vctrl da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_load_b3 vctrl da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_load_b4 vctrl da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_load_b5 vctrl da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc_ctrl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 16 pF, keeps the replica gates from following vout
+* loads of five w=1 l=4 units a side, the unit of the start-up detector
+xn_load_a da da vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=5 ad=0.73 as=0.73 pd=7 ps=7
+xn_load_b vctrl da vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=5 ad=0.73 as=0.73 pd=7 ps=7
+xc_ctrl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 16 pF, OTA integrator near a quarter of gm(MC)/Cc
 
-* start-up tail boost
-* The detector (11 load units against 5) compares the reference-side current with 1/2.2 of the
-* whole tail, boost included. The boost therefore stays at full strength until vfb is within
-* about 10 mV of vref, then stops, and cannot hold itself on at balance.
-xp_detect1 detect ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_detect2 detect ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_detect3 detect ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_detect_src detect_s ib vin vin sky130_fd_pr__pfet_01v8 w=24 l=2 ad=3.48 as=3.48 pd=24 ps=24
-xp_detect_sw detect turn detect_s vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_detect1 detect da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_detect2 detect da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_detect3 detect da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_detect4 detect da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_detect5 detect da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_detect6 detect da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_detect7 detect da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_detect8 detect da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_detect9 detect da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_detect10 detect da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_detect11 detect da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up detector
+* The detector compares the reference-side current with 1/2.4 of the tail. It is high while vfb
+* sits more than about 11 mV below vref, and has 20 % of margin at balance.
+xp_detect detect ib vin vin sky130_fd_pr__pfet_01v8 w=6 l=2 nf=3 ad=0.87 as=0.87 pd=8 ps=8 $ 0.3 uA
+xn_detect detect da vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=6 ad=0.87 as=0.87 pd=8 ps=8 $ six load units
 xp_turn turn ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_turn turn detect vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_boost_src boost_s ib vin vin sky130_fd_pr__pfet_01v8 w=24 l=2 ad=3.48 as=3.48 pd=24 ps=24 $ 1.2 uA
-xp_boost_sw tail turn boost_s vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* control transistor and replicas
-* MC is 4 units of w=10 l=0.5 at 0.1 uA, which keeps Vsg between 0.6 V (fast, hot) and 1.0 V
-* (slow, cold). The dip replica is 20 times MC and the rise replica equals MC. With the divider
-* they make the MP floor of about 2.7 uA at no load, so no separate floor sink is needed.
-xmc1 fold vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmc2 fold vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmc3 fold vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmc4 fold vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn1 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn2 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn3 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn4 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn5 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn6 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn7 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn8 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn9 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn10 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn11 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn12 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn13 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn14 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn15 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn16 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn17 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn18 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn19 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn20 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn21 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn22 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn23 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn24 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn25 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn26 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn27 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn28 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn29 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn30 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn31 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn32 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn33 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn34 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn35 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn36 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn37 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn38 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn39 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn40 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn41 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn42 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn43 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn44 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn45 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn46 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn47 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn48 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn49 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn50 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn51 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn52 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn53 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn54 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn55 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn56 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn57 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn58 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn59 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn60 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn61 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn62 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn63 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn64 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn65 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn66 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn67 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn68 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn69 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn70 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn71 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn72 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn73 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn74 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn75 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn76 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn77 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn78 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn79 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn80 dip_sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup1 rise vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup2 rise vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup3 rise vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4 rise vctrl vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* control transistor
+xmc fold vctrl vout vout sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 0.4 uA, the fold sink less the pass gate source
 
-* fold node sink, MC rest current plus the fold source
-xnf1 fold nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 0.2 uA
-xnf2 fold nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output floor sink
+xn_floor vout nref_d vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=15 ad=2.2 as=2.2 pd=18 ps=18 $ 1.5 uA, MP floor above 2 uA with the divider and MC
 
-* fold cascode
-xn_cas pg vcas fold vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide to pass part of the boost
+* fold node sink and cascode
+xnf fold nref_d vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=16 ad=2.3 as=2.3 pd=20 ps=20 $ 1.6 uA, so MC keeps a quarter of it against mirror errors at the slow corner
+xn_cas pg vcas fold vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 1.2 uA at rest, three times MC
+xc_comp vout fold sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, the gate moves about (Cc + Cm)/(Cg + Cm) times a dip
 
-* dip detector and sink boost
-* The replica current is compared with a 1 uA source. Only the shortfall reaches the excess
-* diode, which is mirrored into the fold node and onto the pass gate (about 90 times in all), so
-* the boost carries nothing at rest. A stronger boost makes vout climb in overshooting steps at
-* start-up, and with the drawn core's wiring it sustains a no-load cycle at the fast corner.
-xnd_diode dip_sense dip_sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one to one with the mirror, so the dip source sees the replica current
-xnd_mirror dip dip_sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpd_src1 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpd_src2 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpd_src3 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpd_src4 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpd_src5 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpd_src6 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpd_src7 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpd_src8 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpd_src9 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpd_src10 dip ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnd_excess dip dip vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_boost fold dip vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short lvt device, so the boost is fast and strong at ss and cold
-* The cascode passes only about 15 uA with vcas near 0.67 V, so a second boost device pulls the
-* pass gate directly.
-xn_boost_gate pg dip vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the first build's, which cycled at no load once extracted
+* start-up latch
+* armed is set while the regulator is disabled and cleared at the first crossing, when turn rises.
+* The start-up sink, the vctrl preset and the rise lock-out act only while it is set, so a later
+* dip can never start them again. The holding inverters are long, so the clear device wins.
+xp_hold armed armedb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_hold armed armedb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_holdb armedb armed vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_holdb armedb armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_clear armed turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* rise detector and pass gate pull-up
-* The replica excess over the rise sink is mirrored 4 times onto the pass gate. A stronger pull-up
-* lifts vout through Cc faster than MP can pull it down at no load, and the two class-AB paths
-* then relax against each other. The keeper holds 0.1 uA in the lift diode, so the pull-up is also
-* the 0.1 uA fold source and its gate follows vin, which keeps the supply ripple off the pass gate.
-xnr_rest1 rise nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 0.2 uA against the replica rest of 0.1 uA, which sets the dead zone
-xnr_rest2 rise nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnr_excess rise rise vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_lift lift rise vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 times the excess diode
-xp_lift lift lift vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one to one with the pull-up
-xn_keep lift nref_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA keeper
-xp_pullup pg lift vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* start-up sink
+* A second copy of the detector is a diode, so the start-up sink carries 12 times the amount by
+* which vfb's side leads. It runs at about 5 uA while vout is far below its target, carries Cc's
+* charging current as vout ramps, and fades out over the last 100 mV with no comparator delay.
+xp_drive drive ib vin vin sky130_fd_pr__pfet_01v8 w=6 l=2 nf=3 ad=0.87 as=0.87 pd=8 ps=8 $ 0.3 uA
+xn_drive drive da vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=5 ad=0.73 as=0.73 pd=7 ps=7 $ fades out at balance, past the detector threshold
+xn_drive_diode drive drive vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_start fold drive vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=1.74 as=1.74 pd=14 ps=14 $ 12 times the lead
+
+* fold clamp
+* Holds the fold node below about 0.6 V when vout stands above its target, so that Cc keeps its
+* charge and the cascode answers at once when vout comes back.
+xn_clamp fold fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vctrl preset
+* While the start-up sink runs, a replica of MC holds vctrl at vout less MC's own Vsg, so vctrl
+* cannot run ahead of vout and nothing winds up.
+xmc_preset preset vctrl vout vout sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=32 ad=46 as=46 pd=340 ps=340 $ eight times MC, so the slewing current of vctrl costs little Vsg
+xn_preset_sw preset armed vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The preset sink has its own reference diode, fed only while the latch is set, so a latch
+* caught half way in an operating point cannot pull nref_d and every other sink down.
+xp_preset_src preset_s ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.1 uA
+xp_preset_sw gpreset armedb preset_s vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_preset_diode gpreset gpreset vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_preset_off gpreset armedb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_preset_sink vctrl gpreset vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=20 ad=2.9 as=2.9 pd=23 ps=23 $ 2 uA, the replica near eight times MC at the crossing
+
+* pass gate source
+xp_pgsrc pg ib vin vin sky130_fd_pr__pfet_01v8 w=24 l=2 nf=12 ad=3.5 as=3.5 pd=28 ps=28 $ 1.2 uA, twelve units
+
+* rise sense and pull-up
+* The sensed current is compared with a 0.3 uA keeper, so slow drifts give no boost and only the
+* excess of a fast rise reaches the lift diode.
+xc_rise vout rise sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, 25 mV/us past the keeper at rest
+xp_rise_bias rise ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.1 uA
+xn_rise rise rise vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long and wide, so mismatch cannot eat the keeper margin
+xn_lift lift rise vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=1.16 pd=10 ps=10 $ 0.2 uA at rest
+xp_keep lift ib vin vin sky130_fd_pr__pfet_01v8 w=6 l=2 nf=3 ad=0.87 as=0.87 pd=8 ps=8 $ 0.3 uA keeper
+xp_lift lift lift vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_pullup pg lift vin vin sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.3 as=2.3 pd=18 ps=18 $ eight times the excess
 
 * pass device
 * The metal strap splits the pass gate, so that the loop testbench can open it for a series probe.
 rgate pg pass sky130_fd_pr__res_generic_m1 w=1 l=1
 xmp vout pass vin vin sky130_fd_pr__pfet_01v8 w=1000 l=0.18 nf=200 ad=150 as=150 pd=1200 ps=1200 $ 2 mA at Vsg 1.04 V, ss and -20 C
-xc_miller vout pass sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, inner crossover below fp/2 with MC at 0.1 uA
+xc_miller vout pass sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, about the gate's own, for margin at 2 mA
 
 * disable switches
 * Minimum size, because they carry no current while the regulator runs.
 xs_vbp ib en_on vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs_pg pg en_on vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs_lift lift en_on vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_turn turn en_on vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_lift_start lift armedb vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no rise boost while the start-up sink runs
+xs_detect detect en_on vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_armed armed en_on vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_drive_run drive armedb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs_nref nref_d enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs_cas vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_preset gpreset enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_drive drive enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs_ctrl vctrl enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_dip dip enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_rise rise enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ldo_core

@@ -113,3 +113,127 @@ The candidate of attempt 12 in ``doc/failures.rst`` was given, with the specific
      - medium
      - Check the rest current of the excess diodes in the loop bench. Attempts 13 and 14, without the slump sense, measured 57.7 to 62.6 degrees.
      - ``loop`` at 10 uA and 2 mA, every corner (``phase_margin``).
+
+Review of the first drawn core
+------------------------------
+
+The drawn first core was reviewed by rerunning its decks on the extracted netlist with internal nodes saved, and by benches held out of CI. The second core answers each case. Its figures below are schematic runs of ``signoff sim`` at tt, slow and fast, and the extracted figures are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The pass gate carried 10 pF of Miller capacitance, MP and 1 pF of wiring, and its only linear drive was MC's 0.1 uA, so a load step went unanswered for about 150 ns and vout fell 216 mV at tt.
+     - high
+     - Cc (10 pF) runs from vout to the fold node, so the cascode moves the gate by Cc's charge with no dead zone. Only 2.5 pF of Miller capacitance stays on the gate.
+     - ``step`` at every corner (``undershoot``).
+   * - The level boosts over-corrected. At the fast corner vout rebounded to 1.29 V and then sat 38 mV low for 10 us, and at the slow corner it stood 24 mV high for 40 us.
+     - high
+     - The level boosts are gone. The dip is answered by Cc's charge and the rise by a rate-sensed pull-up with a keeper dead zone.
+     - ``step`` at every corner (project row ``step_recovery``, at most 10 us).
+   * - A line step of 1.5 to 1.8 V in 1 us at 2 mA moved vout 149 mV up and 279 mV down at tt.
+     - high
+     - Cc no longer ties the pass gate to vout, so MP's Cgs carries the gate with vin.
+     - ``linestep`` at every corner (project row ``linestep``, 1.10 to 1.30 V).
+   * - At the slow corner and -20 C vout overshot to 1.45 V at start-up and the OTA took 55 us to bring it back.
+     - high
+     - A latch holds a start-up sink on the fold node, a vctrl preset from an eight-times replica of MC and a rise lock-out until the detector first sees balance. The sink fades in proportion to the remaining error.
+     - ``startup`` at both temperature ends and both loads (``startup_settling``, ``startup_peak``).
+   * - Drawing the core added 61 mV of undershoot at tt, with 1.0 pF of wiring on the pass node.
+     - medium
+     - The new layout places the cascode, the pull-up and the pass gate source beside MP's gate feed, and Cc beside the fold devices. The README and the datasheet give the schematic and the extracted figure of each transient row.
+     - Every transient row on the extracted core.
+   * - The first core crossed unity at only 28 kHz at 10 uA, and moving Cc alone gave 18 to 43 degrees.
+     - medium
+     - The fold node carries 1.6 uA, of which the cascode takes 1.2 uA, and the Miller part stays on the gate. Candidates 1 to 4 of ``doc/failures.rst`` record the study.
+     - ``loop`` at no load, 10 uA and 2 mA, every corner (``phase_margin``, ``loop_margin_no_load``).
+   * - The dip replica was 80 identical lines, and m or repeated units on the same nets gave the wrong mismatch.
+     - low
+     - Every group of units on the same four nets is one instance with its total w and nf.
+     - ``dc`` with mismatch (``output_accuracy``).
+   * - The fast corner's mean output error was 1.17 % with sigma near 0.55 %, and one of 100 further samples read 3.13 %.
+     - high
+     - MC's current is the difference of two mirrors, so it was raised to a quarter of the fold sink, where mirror errors cannot turn MC off.
+     - ``dc`` with 20 samples a corner (``output_accuracy``) and the record of ``make mismatch``.
+   * - ``make selftest`` and ``make model`` failed on a fresh clone, because they simulate the drawn core before it is built.
+     - high
+     - Both targets depend on ``layout``, and ``make test`` installs pytest into ``build/venv``.
+     - The README's commands, tried on a fresh clone with an empty HOME.
+   * - With an ideal 10 uA load on vout at enable, ngspice nearly stopped as vout climbed out of -0.39 V.
+     - medium
+     - The divider's clamps became native junctions, whose charge step sits at 0.5 V instead of 0.1 V (``doc/failures.rst``).
+     - ``startup`` with ``current_load = 10u`` at -20 and 85 C (``startup_current_settling``, ``startup_current_peak``).
+
+Review of the second core's plan
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the fold and MC at one current, Cc carries nothing and the bare FVF crosses ten times its output pole.
+     - high
+     - The cascode carries 1.2 uA against MC's 0.4 uA, and 2.5 pF of Miller capacitance stays on the gate. The plan's six-times ratio gave way to MC's mismatch margin, and the loop bench shows 54 to 60 degrees at no load and 58 to 60 degrees at 10 uA.
+     - ``loop`` at no load, 10 uA and 2 mA, every corner.
+   * - A level-limited boost drains the output's charge during a release.
+     - high
+     - No path is level-limited. The rise pull-up is driven by the excess of a 2 pF rate sense over its keeper.
+     - ``release`` at every corner (``release_overshoot``, ``release_dip``).
+   * - A load-scaled share of MC's current moves vout with the load.
+     - high
+     - MC runs at one current, and the preset replica is used only while the start-up latch is set.
+     - ``load`` and ``step`` at every corner (``load_regulation``, ``step_recovery``).
+   * - Start-up with the boosts held off is slewed by MC's current alone.
+     - high
+     - The start-up sink on the fold node carries twelve times the detector's excess, about 3.6 uA at the start.
+     - ``startup`` at the slow corner, -20 C and 2 mA.
+   * - An lvt pass device does not halve the gate capacitance.
+     - medium
+     - MP stays pfet_01v8.
+     - No run needed.
+
+Review of the second core
+-------------------------
+
+Before the core was drawn, its netlist was given, with the specification and the plan, to a reviewer who had no part in it. The reviewer ran 39 schematic simulations, worked the step, release, line step, no-load and enable cases at the worst corner, and reported six faults with their failing cases. The netlist it read had MC at 0.4 uA, a 2 pF rise sense and the preset sink's gate fed from nref_d, which is the drawn core except for the last of those.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Start-up at the slow corner and -20 C settles in 30.6 us with no load. Nothing moves for 8 us while one 0.1 uA unit charges the long gates on nref_d, and the latch clears with the fold sink at 0.54 of its 0.96 uA, so vout sags to 1.153 V.
+     - high
+     - Not fixed. The preset sink now has its own reference diode. Kicks on nref_d and vcas were tried and made it worse (``doc/failures.rst``).
+     - ``startup`` at the slow corner and -20 C (``startup_settling``, pending).
+   * - en low for 3 us and high again at the slow corner and -20 C. MC drains vout to 0.906 V while vctrl is grounded, the latch clears with nref_d at 0.476 V, and vout then peaks at 1.318 V and settles 59.5 us after the re-enable. The latch did set again.
+     - high
+     - Not fixed. No bench covers a quick re-enable yet.
+     - A hand run only (reviewer's run folder).
+   * - Mismatch sample 5 of ``dc`` at the slow corner read 3.86 %. The rise mirror carried 0.279 uA against the keeper's 0.255 uA, the pull-up sourced 0.222 uA of DC into the pass gate, MC was cut off and the OTA railed.
+     - high
+     - The rise sense devices are now w=4 l=4 and w=8 l=4, which brought the schematic's 20 samples to at most 2.0 %, but one extracted sample still reads 3.14 %. A larger keeper margin costs release overshoot.
+     - ``dc`` with 20 samples a corner (``output_accuracy``, pending).
+   * - Step recovery is 17.0 to 21.4 us against 10 us, with vout 27 mV high 20 us after the edge.
+     - medium
+     - MC's share went from 0.2 to 0.4 uA, which gave 2.4 to 7.8 us on the schematic, but the extracted core reads 8.9 to 17.9 us.
+     - ``step`` at every corner (``step_recovery``, pending).
+   * - Release overshoot is 153.1 mV at the fast corner, and the peak passes 1.30 V at every corner.
+     - high
+     - The rise sense went from 1 to 2 pF, for 128.0 mV on the schematic. The extracted core reads 142.1 to 154.5 mV. The PMOS common-gate rise path of the plan was not built, because a PMOS source on the fold node, which sits near 0.2 V, cannot push current into the pass gate.
+     - ``release`` at every corner (``release_overshoot``, pending).
+   * - The no-load ripple of 0.011 mV reads as a figure without its unit's prefix, so the row would fail as not measured.
+     - low
+     - The ``noload`` bench lists ``ripple_mv`` in ``as_printed``.
+     - ``noload`` at -20, 27 and 85 C (``noload_ripple``).

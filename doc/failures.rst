@@ -46,7 +46,10 @@ Enable below vin
    With vin at 1.8 V and en at 1.5 V at the fast corner, the pfet disable switch on ``ib`` (Vsg 0.3 V) overpowered the 0.1 uA bias and shut the regulator off under load. Both ``ldo_core`` and ``bias`` now buffer en with a long inverter whose threshold sits near vin/2, followed by a second inverter, so every switch sees a full swing.
 
 Divider at a false operating point
-   ``dc`` with 100 mismatch samples at the slow corner ended at 1.49 V in samples 28 and 100 and at 0.83 V in sample 76, with vfb near plus or minus 960 V from the first operating point on. The voltage coefficient of res_xhigh_po makes each segment's body resistance negative near 280 V, and mismatch moved the solver into that root. A ``.nodeset`` of the string at its regulated voltages brought those samples back (0.93 %, 1.08 % and 0.88 %), but a candidate core later fell into the same root at the slow corner with no mismatch at all, with the ``.nodeset`` at the regulated voltages and also at 0 V. Each node of the string now has a small pw2nd junction to vss, which holds it between -0.6 V and the junction's 11.7 V breakdown, where every segment stays positive. ``doc/mismatch.rst`` holds the 100-sample record.
+   ``dc`` with 100 mismatch samples at the slow corner ended at 1.49 V in samples 28 and 100 and at 0.83 V in sample 76, with vfb near plus or minus 960 V from the first operating point on. The voltage coefficient of res_xhigh_po makes each segment's body resistance negative near 280 V, and mismatch moved the solver into that root. A ``.nodeset`` of the string at its regulated voltages brought those samples back (0.93 %, 1.08 % and 0.88 %), but a candidate core later fell into the same root at the slow corner with no mismatch at all, with the ``.nodeset`` at the regulated voltages and also at 0 V. Each node of the string now has a small native junction to vss, which holds it below the junction's breakdown, where every segment stays positive. ``doc/mismatch.rst`` holds the 100-sample record.
+
+Divider clamps under a current load
+   With an ideal 10 uA load on vout from time 0, vout rests near -0.39 V until the core starts, and the string's nodes sit between -0.05 and -0.39 V. The kit's diode models step their sidewall charge at half of php in forward bias, which is 0.1 V for pw2nd_05v5. Node bot2 sat at exactly -0.1 V while ngspice's time step collapsed to 5 ps (19,071 of 20,000 points between 9 and 10 us at the slow corner and -20 C), and at tt the run stopped with "timestep too small" at bot2. The clamps are now pw2nd_05v5_nvt junctions, whose step sits at 0.5 V. The divider alone, started at 960 V on every node, still returns to vfb = 0.600 V. The case is the ``startup`` bench with ``current_load = 10u``.
 
 Loop probe on the extracted core
    The loop bench opened the pass-gate strap with ``alter`` on the instance ``rgate``, which the extracted core renumbers, so every loop run failed on the drawn core. The bench now opens it with ``altermod`` on the res_generic_m1 model, of which the strap is the only instance.
@@ -114,7 +117,7 @@ Settling measured twice
 Real-number model
 -----------------
 
-Each model below was run through the 10 uA to 2 mA step with parameters that ``model/characterise.py`` took on the extracted core at the named corner (``signoff sim signoff/livfold.toml model``), and compared with the transistors' undershoot of the same run (216.6 mV at tt, 223.6 mV at slow, 200.4 mV at fast).
+Each model below was run through the 10 uA to 2 mA step with parameters that ``model/characterise.py`` took on the extracted core at the named corner (``signoff sim signoff/livfold.toml model``), and compared with the transistors' undershoot of the same run (216.6 mV at tt, 223.6 mV at slow, 200.4 mV at fast). The last three entries were run on the second core's schematic instead.
 
 Small-signal loop alone
    A pass current that tracks the load with the 3 dB bandwidth of the pass current against an ac load (35.8 MHz at 2 mA), scaled with the pass current, gave 384 mV at tt (77 % high). In the transistor step the pass current rises from about 15 uA by up to 2 % per nanosecond as vout falls, faster than the small-signal loop, because the class-AB sink adds to the fold current once vout leaves its dead zone. The model now adds the sink as a relative rate of rise of the pass current, capped by the gate slew.
@@ -140,10 +143,62 @@ Enable above its buffer's supply in the dropout run
 Slew window before the edge
    The slew measurement first averaged vout over the microsecond before the load edge, but the slew deck saves data only from 109 us, 1 us before the 110 us edge, so the window's start fell just outside the data and every corner failed. It now averages over the half microsecond before the edge.
 
-Limits still missed
--------------------
+Second core against the first core's slew
+   The second core moves Cc to the fold node and has no level dead zone or boost. On the schematic its step bench dips 111.5 mV at tt, 102.6 mV at slow and 123.4 mV at fast (``signoff sim signoff/livfold.toml model --schematic``), so the slew deck never reached the 150 mV dip at which the slew was taken, and the bench failed at every corner. In that deck the pass current's relative rate grows with the dip, by 0.4 to 0.55 e-folds/us per millivolt, until vout turns. Its steepest value is 16.9 to 18.4 decades/us at all three corners, so it does not tell them apart. The slew is now taken at 50 mV of dip (10.54, 11.62 and 9.45 decades/us at tt, slow and fast), which every corner passes well before its lowest point.
 
-These rows stay in ``signoff/pending`` with their best figures. Each attempt is listed with the run that judged it. All are schematic runs with ``signoff sim``.
+First core's equations with the slew at 50 mV
+   The first core's model, whose boost waits out a 20 mV dead zone and reaches its full rate at 100 mV, read 205.3, 180.4 and 242.2 mV at tt, slow and fast with the slew taken at 50 mV (84, 76 and 96 % high). These were hand runs of ``model/step_tb.sv`` with the parameters of the schematic runs above. The transistors' pass current starts to rise as soon as vout falls, while the dead zone and the boost's ramp hold the model's back for about 100 mV of dip. The level boost, its dead zone and the gate that held it off until the first settling were removed.
+
+Cc path added to the loop's answer
+   A Cc path whose rate grows from zero with the dip, added to the loop's own answer with no bound, read 86.5, 81.8 and 92.5 mV at tt, slow and fast (22, 20 and 25 % low) in the same hand runs. The rate taken at 50 mV already holds the loop's answer to the output's fall, about half of it at tt, so the sum counted that twice. Bounding every change by the gate slew, or by the Cc path's rate beyond 50 mV, gave 103.6, 95.6 and 113.6 mV (7.1, 6.8 and 8.0 % low), the same figures that ``signoff sim signoff/livfold.toml model --schematic`` then gave at each corner. With the output capacitor at half its array, the same command read 29.5, 30.2 and 29.1 % at tt, slow and fast, so ``model_agreement`` catches the planted fault. This is the model as it stands.
+
+Larger of the loop's answer and the Cc path
+   Taking the larger of the two instead of their sum, under the same bound, read 5.2, 6.5 and 3.0 % high at tt, slow and fast in ``signoff sim signoff/livfold.toml model --schematic``. With the output capacitor at half its array (the planted fault, schematic, tt), the transistors read 111.2 mV, about what they read with the whole array, and this model read 94.7 mV, only 14.8 % low, so ``model_agreement`` missed the fault. The transistors' undershoot hardly depends on Cout, because the Cc path answers the dip in volts. The bounded sum leans more on the loop's answer at small dips, whose charge the model turns into volts through its own ``COUT_F``, and read 78.4 mV (29.5 % low) in a hand run with the parameters of the same fault run.
+
+Second core
+-----------
+
+The first core left every load edge to level boosts behind a 20 mV dead zone, because its only linear drive of the pass gate was MC's 0.1 uA into 10 pF of Miller capacitance. The second core moves Cc from the pass gate to the fold node, so the cascode carries Cc's current onto the gate with no dead zone. Each candidate below was judged on the schematic with ``signoff sim signoff/livfold.toml BENCH --corner C --schematic``, one bench at one corner. Figures are at tt unless a corner is named. The loop margins are given at 10 uA, 2 mA and no load.
+
+Candidate 1, current buffer with a linear rise path
+   Cc of 10 pF from vout to the fold node, 2.5 pF of Miller capacitance kept on the pass gate, MC at 0.2 uA and the cascode at 1.2 uA, and a pass gate source that is the mirror of a 0.5 pF rise sense, so that a rise of vout lifts the gate ten times its sensed current. The first core's tail boost and a 5 uA start-up sink on the fold node, switched at its drain, started it. Margins 49.2, 83.4 and 70.3 degrees, undershoot 105.4 mV (slow 95.7 mV), release 103.3 mV (slow 79.1 mV). Two faults ended it. At 2 mA the loop bench's operating point settled at vout = -0.29 V at tt and -0.49 V at the slow corner, with MC off and the pass gate held where the cascode and the pass gate source balance. After start-up vout drifted 38 mV down over 25 us at -20 C, because MC's current is the small difference of the fold sink and a source that passed two mirrors, and the drift crossed the detector so that the start-up sink ran at half strength (27.7 and 30.8 us of settling at -20 C, no load and 2 mA).
+
+Candidate 2, fixed pass gate source and a rise dead zone
+   The pass gate source became a plain 1.2 uA mirror from ib, MC rose to 0.2 uA of a 1.4 uA fold sink, and the rise sense got a keeper of 0.3 uA against its 0.2 uA rest, so that only the excess of a fast rise lifts the gate (eight times). The start-up sink was switched at its gate. Margins 64.6, 100.5 and 70.1 degrees, undershoot 112.4 mV, release 124.1 mV. Start-up failed: the OTA's boosted tail wound vctrl up while vout waited for the pass gate, vout overshot to 1.44 V at -20 C, and with the rise pull-up fighting the ramp the settling took 57.6 to 59.9 us. At no load the fold node then charged up to vout through MC, the cascode stayed off for 7 us while Cc recharged, and start-up ended in a relaxation cycle of about 7 us.
+
+Candidate 3, vctrl preset and start-up latch
+   A replica of MC holds vctrl at vout less Vsg(MC) while a latch, set at disable and cleared when the detector first sees balance, keeps the start-up sink, the preset and the rise lock-out on. The tail boost was removed, the start-up sink became a copy of the detector's current excess (proportional, fading near balance), and a diode clamp keeps the fold node from charging up to vout. With the OTA tail at 0.3 uA the detector lagged by about 1 us, so the ramp ran past its end and vout peaked at 1.42 V (no load, -20 C). A preset replica at MC's own size left vctrl 50 to 70 mV low, because it also carries vctrl's slewing current, and the outer loop then took 10 us to recover.
+
+Candidate 4, the second core as built
+   The OTA tail is 0.6 uA into 16 pF, the detector compares with 1/2.4 of the tail, the start-up sink fades at balance (past the detector's threshold, so the latch always clears), the preset replica is eight times MC, MC runs at 0.4 uA of a 1.6 uA fold sink, and the rise sense is 2 pF. On the schematic (``signoff sim`` of every regulator bench at tt, slow and fast, 20 ``dc`` samples a corner) every locked and project row is met except ``startup_settling`` at the slow corner, -20 C and no load (25.0 us). Margins 58.8 to 59.8 degrees at 10 uA and 54.5 to 55.9 degrees at no load. Undershoot 111.5, 102.6 and 123.5 mV, release 117.2, 113.3 and 128.0 mV (tt, slow, fast). Line step 1.132 to 1.282 V, step recovery 2.4 to 7.8 us, start-up peak at most 1.266 V, output error at most 2.0 %. The quiescent current is 5.94 uA at tt, and 5.79 uA at the slow corner and 85 C.
+
+Faults met on the way to candidate 4
+   * With the OTA tail doubled and vctrl at 8 pF, the no-load loop showed complex zeros near 50 kHz, vout rang for 30 us after start-up, and a narrow feature near 1 MHz touched 0 dB, which the loop bench reads as its last crossing (-141 degrees). The vctrl capacitor went back to 16 pF and the fold clamp to a w=1 l=2 device, which keeps the feature below 0 dB.
+   * A start-up sink that faded 30 mV below vref, before the detector's threshold, left vout at 1.115 V with the latch still set at 27 C.
+   * In the 20-sample ``dc`` run at the slow corner, sample 20 read 7.0 %. MC's 0.2 uA was then the difference of a 1.4 uA fold sink and a 1.2 uA source, and the source's Vsd and mismatch took the whole difference, so MC turned off and vctrl ran to the top of the OTA. Wider, longer rise sense devices alone gave 4.9 %. MC at 0.4 uA of a 1.6 uA fold sink gives at most 1.97 % there.
+   * A pull-up at twelve times the rise excess raised the release at the fast corner from 151.5 to 156.0 mV, as it also deepened the dip. A 2 pF rise sense at eight times gives 128.1 mV.
+   * With the OTA loads grouped into one instance a side, the loop bench's operating point at the fast corner came out at vout = -0.31 V. The latch sat half way, and the two switches that fed the preset sink's gate from nref_d shorted nref_d to ground, so every sink was off. A ``.nodeset`` of the latch did not move the operating point. Switching the preset sink at its drain cured it but left the sink without headroom at vctrl near 0.1 V, and start-up settling rose to 24 to 43 us at every corner. The preset sink now has its own reference diode, fed only while the latch is set.
+
+Limits still missed on the second core
+--------------------------------------
+
+These rows are in ``signoff/pending``. The extracted figures come from ``signoff run signoff/livfold.toml`` on the drawn second core, the schematic ones from ``signoff sim --schematic``.
+
+Start-up at the slow corner and -20 C (``startup_settling``, ``startup_current_settling``)
+   1. Candidate 4 as first built: 30.6 us with no load and 23.5 us with 2 mA (schematic).
+   2. A capacitor kick on the bias's diode gate at enable: 29.5 and 22.4 us (schematic). The bias was already up within 1 us, so the delay is not in the bias.
+   3. Kicks on nref_d (2 pF) and vcas (0.5 pF) from en_on: 53.9 and 40.5 us (schematic). The sinks came up before the OTA, vout rose to 0.3 V at once, and the outer loop then rang for 40 us.
+   4. MC at 0.4 uA, a 2 pF rise sense and a preset sink with its own reference: 25.0 us with no load (schematic), 34.6 us on the extracted core, and 37.8 us with a 10 uA current load present at enable.
+
+   Every other case settles in 12.1 to 23.1 us on the extracted core. At the slow corner the NMOS reference takes about 8 us to charge the long sink gates from 0.1 uA, and after the latch clears the OTA trims the last 30 to 70 mV with one overshoot.
+
+Recovery and release on the extracted core (``step_recovery``, ``release_overshoot``, ``release_dip``, ``startup_peak``)
+   The schematic meets all four (2.4 to 7.8 us, 113 to 128 mV, 82 to 110 mV, at most 1.266 V). On the extracted core they read 8.9 to 17.9 us, 142 to 154 mV, 140 to 182 mV and up to 1.326 V. After an edge MC is cut off and the pass gate moves only with the fold sink's 0.4 uA of net current, and the drawn rise sense answers later. A pull-up at twelve times (release 156.0 mV at the fast corner, schematic) and a larger keeper margin (168.5 mV) were both worse.
+
+First core's missed limits
+---------------------------
+
+These rows stood in ``signoff/pending`` with their best figures. Each attempt is listed with the run that judged it. All are schematic runs with ``signoff sim``.
 
 Start-up at the fast corner with no load (``startup_settling``)
    Best figure: 59.7 us at -20 C and 28.6 us at 85 C, against at most 20 us. The output does not settle but cycles between 1.15 and 1.32 V every few microseconds. At no load MP is nearly off and the 2.7 uA floor drains Cout at about 30 mV/us. When vout leaves the dead zone, the dip boost (about 130 uA full scale) pulls the pass gate from 1.50 to 1.15 V in 80 ns and throws vout up to 1.32 V. The rise pull-up then holds on until vout is back inside the dead zone, by which time the pass gate sits at about 1.545 V, well above its no-load level of 1.40 V, so MP is cut off. The fold path can move the pass gate only by MC's 0.1 uA, which would take about 10 us, while the floor drains vout out of the dead zone again in 1.3 us. The OTA is not involved, as vctrl stays at 0.36 to 0.38 V.

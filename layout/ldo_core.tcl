@@ -1,7 +1,8 @@
 # ldo_core layout
 
 # Device lists, one per group of circuits/ldo_core.spice
-# name model w l fingers drain gate source (p devices sit in vin wells, n devices on vss)
+# name model w l fingers drain gate source, with w over all fingers as in the netlist
+# (p devices sit in vin wells, n devices on vss)
 
 set enable_inverter {
     {xinv_p pfet 2 1 1 enb en vin}
@@ -14,120 +15,139 @@ set bias_mirrors {
     {xpb_diode pfet 2 2 1 ib ib vin}
     {xpb_nref pfet 2 2 1 nref_d ib vin}
     {xnb_diode nfet 1 8 1 nref_d nref_d vss}
-    {xpb_cas1 pfet 2 2 1 vcas ib vin}
-    {xpb_cas2 pfet 2 2 1 vcas ib vin}
+    {xpb_cas pfet 4 2 2 vcas ib vin}
     {xnb_cas nfet 0.42 8 1 vcas vcas vss}
 }
 
 set ota_tail {
-    {xpt_tail1 pfet 2 2 1 tail ib vin}
-    {xpt_tail2 pfet 2 2 1 tail ib vin}
-    {xpt_tail3 pfet 2 2 1 tail ib vin}
+    {xpt_tail pfet 12 2 6 tail ib vin}
 }
 
-set startup_boost {
-    {xp_detect1 pfet 2 2 1 detect ib vin}
-    {xp_detect2 pfet 2 2 1 detect ib vin}
-    {xp_detect3 pfet 2 2 1 detect ib vin}
-    {xp_detect_src pfet 24 2 12 detect_s ib vin}
-    {xp_detect_sw pfet 1 0.5 1 detect turn detect_s}
-    {xn_detect1 nfet 1 4 1 detect da vss}
-    {xn_detect2 nfet 1 4 1 detect da vss}
-    {xn_detect3 nfet 1 4 1 detect da vss}
-    {xn_detect4 nfet 1 4 1 detect da vss}
-    {xn_detect5 nfet 1 4 1 detect da vss}
-    {xn_detect6 nfet 1 4 1 detect da vss}
-    {xn_detect7 nfet 1 4 1 detect da vss}
-    {xn_detect8 nfet 1 4 1 detect da vss}
-    {xn_detect9 nfet 1 4 1 detect da vss}
-    {xn_detect10 nfet 1 4 1 detect da vss}
-    {xn_detect11 nfet 1 4 1 detect da vss}
+set startup_detector {
+    {xp_detect pfet 6 2 3 detect ib vin}
+    {xn_detect nfet 6 4 6 detect da vss}
     {xp_turn pfet 2 2 1 turn ib vin}
     {xn_turn nfet 1 1 1 turn detect vss}
-    {xp_boost_src pfet 24 2 12 boost_s ib vin}
-    {xp_boost_sw pfet 1 0.5 1 tail turn boost_s}
+}
+
+set output_floor {
+    {xn_floor nfet 15 8 15 vout nref_d vss}
 }
 
 set fold_sink {
-    {xnf1 nfet 1 8 1 fold nref_d vss}
-    {xnf2 nfet 1 8 1 fold nref_d vss}
-    {xn_cas nfet 40 0.5 20 pg vcas fold}
+    {xnf nfet 16 8 16 fold nref_d vss}
+    {xn_cas nfet 20 0.5 2 pg vcas fold}
 }
 
-set dip_boost {
-    {xnd_diode nfet 8 2 4 dip_sense dip_sense vss}
-    {xnd_mirror nfet 8 2 4 dip dip_sense vss}
-    {xpd_src1 pfet 2 2 1 dip ib vin}
-    {xpd_src2 pfet 2 2 1 dip ib vin}
-    {xpd_src3 pfet 2 2 1 dip ib vin}
-    {xpd_src4 pfet 2 2 1 dip ib vin}
-    {xpd_src5 pfet 2 2 1 dip ib vin}
-    {xpd_src6 pfet 2 2 1 dip ib vin}
-    {xpd_src7 pfet 2 2 1 dip ib vin}
-    {xpd_src8 pfet 2 2 1 dip ib vin}
-    {xpd_src9 pfet 2 2 1 dip ib vin}
-    {xpd_src10 pfet 2 2 1 dip ib vin}
-    {xnd_excess nfet_lvt 1 1 1 dip dip vss}
-    {xn_boost nfet_lvt 5 0.15 2 fold dip vss}
-    {xn_boost_gate nfet_lvt 8 0.15 4 pg dip vss}
+set startup_latch {
+    {xp_hold pfet 0.42 4 1 armed armedb vin}
+    {xn_hold nfet 0.42 4 1 armed armedb vss}
+    {xp_holdb pfet 0.42 1 1 armedb armed vin}
+    {xn_holdb nfet 0.42 1 1 armedb armed vss}
+    {xn_clear nfet 1 0.15 1 armed turn vss}
+}
+
+set startup_sink {
+    {xp_drive pfet 6 2 3 drive ib vin}
+    {xn_drive nfet 5 4 5 drive da vss}
+    {xn_drive_diode nfet 1 1 1 drive drive vss}
+    {xn_start nfet 12 1 3 fold drive vss}
+}
+
+set fold_clamp {
+    {xn_clamp nfet 1 2 1 fold fold vss}
+}
+
+set vctrl_preset {
+    {xn_preset_sw nfet 1 0.15 1 preset armed vctrl}
+    {xp_preset_src pfet 2 2 1 preset_s ib vin}
+    {xp_preset_sw pfet 1 0.15 1 gpreset armedb preset_s}
+    {xn_preset_diode nfet 1 8 1 gpreset gpreset vss}
+    {xn_preset_off nfet 1 0.15 1 gpreset armedb vss}
+    {xn_preset_sink nfet 20 8 20 vctrl gpreset vss}
+}
+
+set pass_gate_source {
+    {xp_pgsrc pfet 24 2 12 pg ib vin}
 }
 
 set rise_pullup {
-    {xnr_rest1 nfet 1 8 1 rise nref_d vss}
-    {xnr_rest2 nfet 1 8 1 rise nref_d vss}
-    {xnr_excess nfet 1 1 1 rise rise vss}
-    {xn_lift nfet 4 1 2 lift rise vss}
-    {xp_lift pfet 2 0.5 1 lift lift vin}
-    {xn_keep nfet 1 8 1 lift nref_d vss}
-    {xp_pullup pfet 2 0.5 1 pg lift vin}
+    {xp_rise_bias pfet 2 2 1 rise ib vin}
+    {xn_rise nfet 4 4 1 rise rise vss}
+    {xn_lift nfet 8 4 2 lift rise vss}
+    {xp_keep pfet 6 2 3 lift ib vin}
+    {xp_lift pfet 2 1 1 lift lift vin}
+    {xp_pullup pfet 16 1 8 pg lift vin}
 }
 
 set disable_switches {
     {xs_vbp pfet 1 0.15 1 ib en_on vin}
-    {xs_pg pfet 4 0.15 2 pg en_on vin}
+    {xs_pg pfet 4 0.15 1 pg en_on vin}
     {xs_lift pfet 1 0.15 1 lift en_on vin}
-    {xs_turn pfet 1 0.15 1 turn en_on vin}
+    {xs_lift_start pfet 1 0.15 1 lift armedb vin}
+    {xs_detect pfet 1 0.15 1 detect en_on vin}
+    {xs_armed pfet 1 0.15 1 armed en_on vin}
+    {xs_drive_run nfet 1 0.15 1 drive armedb vss}
     {xs_nref nfet 1 0.15 1 nref_d enb vss}
     {xs_cas nfet 1 0.15 1 vcas enb vss}
+    {xs_preset nfet 1 0.15 1 gpreset enb vss}
+    {xs_drive nfet 1 0.15 1 drive enb vss}
     {xs_ctrl nfet 1 0.15 1 vctrl enb vss}
-    {xs_dip nfet 1 0.15 1 dip enb vss}
+    {xs_rise nfet 1 0.15 1 rise enb vss}
 }
 
 # OTA pair and loads, interdigitated with dummies
-# Each side is name drain gate. The unit gives model w l, fingers per side, common source and body.
+# Each side is name drain gate. The unit gives model, each side's total w, l, fingers a side, common
+# source and body.
 set ota_pair {{xp_ref da vref} {xp_fb vctrl vfb}}
-set ota_pair_unit {pfet_lvt 5 1 8 tail tail}
+set ota_pair_unit {pfet_lvt 40 1 8 tail tail}
 set ota_loads {{xn_load_a da da} {xn_load_b vctrl da}}
-set ota_loads_unit {nfet 1 4 5 vss vss}
+set ota_loads_unit {nfet 5 4 5 vss vss}
 
-# MC and its replicas in one array
-# Each group is name count drain. The unit gives model w l, gate, source and body.
+# MC and its preset replica in one array
+# Each group is name w fingers drain. The unit gives model l, gate, source and body.
 set control_array {
-    {xmc 4 fold}
-    {xmdn 80 dip_sense}
-    {xmup 4 rise}
+    {xmc 40 4 fold}
+    {xmc_preset 320 32 preset}
 }
-set control_unit {pfet 10 0.5 vctrl vout vout}
+set control_unit {pfet 0.5 vctrl vout vout}
 
 # Pass device, in two finger strips
 # name w l total fingers drain gate source strips
 set pass_device {xmp 1000 0.18 200 vout pass vin 2}
 
 # Metal strap between pg and pass, drawn as the kit's res_generic_m1
-set gate_strap {rgate pg pass 1 1}
+# name, the net on the gate tracks, the net on the drain tracks, w l
+set gate_strap {rgate pass pg 1 1}
 
-# MIM capacitors, in units of at most 30 um a side
-# Unit areas keep the schematic's area within 0.05 %, and the upper shelf no taller than xc_ctrl.
-# name top bottom unit_w unit_l columns rows shelf
+# MIM capacitors, split into square units of at most 30 um a side
+# name top bottom w l columns rows shelf, with the schematic's w and l
 set capacitors {
-    {xc_ctrl vctrl vss 30 30 3 3 0}
-    {xc_miller vout pass 23.335 23.335 3 3 0}
-    {xc_kick enb ib 22 11 2 1 1}
-    {xc_cas vcas vss 19.7 13 1 1 1}
+    {xc_ctrl vctrl vss 90 90 3 3 0}
+    {xc_comp vout fold 70 70 5 2 0}
+    {xc_kick enb ib 22 22 1 1 1}
+    {xc_cas vcas vss 16 16 1 1 1}
+    {xc_rise vout rise 31 31 2 2 1}
+    {xc_miller vout pass 35 35 2 2 1}
+}
+
+# Floorplan, rows from the bottom, each a list of segments from the left
+# A segment is its body net and its items in order, and xmp/1 and xmp/2 are the pass strips. Rows end
+# flush right, so the fast nodes (fold, pg, pass, rise and lift) sit at the right ends, next to their spines.
+set floorplan {
+    {{vss xn_detect xn_turn xn_clear xn_hold xn_holdb xinv_n xbuf_n xn_drive xn_drive_diode xs_drive xs_drive_run
+        xnf xn_start xn_clamp}}
+    {{vss xnb_cas xs_cas xn_floor xs_nref xnb_diode xn_preset_sw} {vout control_array}}
+    {{vin xpb_diode xs_vbp xpb_nref xpb_cas xp_turn xp_detect xs_detect xp_drive xp_hold xp_holdb xs_armed
+        xinv_p xbuf_p} {vss xs_rise xn_rise xn_lift} {vin xp_rise_bias xs_lift_start xs_lift xp_keep xp_lift}}
+    {{vin xmp/1 rgate xp_pullup} {vss xn_cas} {vin xs_pg xp_pgsrc}}
+    {{vss ota_loads} {vin xpt_tail} {tail ota_pair} {vin xmp/2}}
+    {{vss xn_preset_sink xs_ctrl xs_preset xn_preset_off xn_preset_diode} {vin xp_preset_sw xp_preset_src}}
 }
 
 set ports {vin vout vref vfb ib en vss}
 set wide_nets {vin vout vss}
+set fast_nets {fold pg pass rise lift}
 
 # Output folder
 set outdir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -248,13 +268,18 @@ proc strap_cell {w l} {
 set cap_cells [dict create]
 set row_width 0.0
 foreach cap $capacitors {
-    lassign $cap name top bottom w l columns count
-    set cell [mim_cell $w $l]
+    lassign $cap name top bottom w l columns count shelf
+    set side [expr {round(sqrt($w * $l / double($columns * $count)) * 200.0) / 200.0}]
+    set offset [expr {100.0 * ($side * $side * $columns * $count / ($w * $l) - 1.0)}]
+    if {$side > 30.0} {error "$name needs more units, since $side um is over the 30 um limit"}
+    if {abs($offset) > 1.0} {error "$name is drawn $offset % off its schematic area"}
+    set cell [mim_cell $side $side]
     dict set cap_cells $name $cell
     lassign [dict get $made $cell bbox] bx1 by1 bx2 by2
-    if {[lindex $cap 7] == 0} {
+    if {$shelf == 0} {
         set row_width [+ $row_width [* $columns [+ [- $bx2 $bx1] 1.6]] 1.4]
     }
+    puts "ldo_core: $name in $columns by $count units of $side um, [format %+.3f $offset] % on area"
 }
 
 # Gate bar beside a diffusion edge, on the side that direction points to
@@ -286,6 +311,7 @@ proc device_item {device} {
 
 proc pair_item {pair unit} {
     lassign $unit model w l count source
+    set w [expr {$w / double($count)}]
     lassign $pair first second
     if {$count % 2 == 0} {
         # With an even count the sources sit at both ends and each drain serves two fingers, ABBA
@@ -324,25 +350,28 @@ proc with_dummies {model w l columns gates} {
 }
 
 proc array_item {groups unit} {
-    lassign $unit model w l gate source
+    lassign $unit model l gate source
     set total 0
     set singles {}
+    set widths {}
     foreach group $groups {
-        lassign $group name count drain
+        lassign $group name w count drain
+        lappend widths [expr {$w / double($count)}]
         incr total [/ $count 2]
         if {$count % 2} {lappend singles $drain}
     }
     # An odd count leaves one finger, which goes to an end of the array with its drain outermost
     if {[llength $singles] > 2} {error "only two groups of the matched array can have an odd count"}
+    if {[llength [lsort -unique -real $widths]] > 1} {error "the groups of the matched array differ in finger width"}
 
     # Place shared drain columns from the middle outwards, MC first, then by size
     set slots [lsort -real -index 1 [lmap k [lseq $total] {list $k [abs [- $k [/ [- $total 1] 2.0]]]}]]
     set first [lrange $groups 0 0]
-    set rest [lsort -integer -index 1 [lrange $groups 1 end]]
+    set rest [lsort -integer -index 2 [lrange $groups 1 end]]
     set drains [lrepeat $total ""]
     set slot 0
     foreach group [concat $first $rest] {
-        lassign $group name count drain
+        lassign $group name w count drain
         for {set k 0} {$k < $count / 2} {incr k} {
             lset drains [lindex $slots $slot 0] $drain
             incr slot
@@ -362,7 +391,7 @@ proc array_item {groups unit} {
         lappend columns [lindex $singles 1]
         lappend gates $gate
     }
-    return [with_dummies $model $w $l $columns $gates]
+    return [with_dummies $model [lindex $widths 0] $l $columns $gates]
 }
 
 proc lseq {count} {
@@ -371,6 +400,7 @@ proc lseq {count} {
     return $values
 }
 
+# Pass strips are fed at their right ends only, beside the gate strap and the pg devices
 proc pass_items {device} {
     lassign $device name w l fingers drain gate source strips
     set each [/ $fingers $strips]
@@ -381,7 +411,7 @@ proc pass_items {device} {
     }
     set items {}
     for {set k 0} {$k < $strips} {incr k} {
-        lappend items [dict create kind pass cell $cell columns $columns gates [lrepeat $each $gate] feeds {0.0 1.0} \
+        lappend items [dict create kind pass cell $cell columns $columns gates [lrepeat $each $gate] feeds {1.0} \
             source $source drain $drain]
     }
     return $items
@@ -410,86 +440,87 @@ proc item_height {item} {
     return [dict get $made [dict get $item cell] height]
 }
 
-# Pack items into rows no wider than the row width
-proc pack {items body well} {
-    global row_width
-    set rows {}
-    set current {}
-    set used 0.0
-    foreach item $items {
-        lassign [item_span $item] a b
-        set width [+ [- $b $a] 0.6]
-        if {$current ne {} && $used + $width > $row_width} {
-            lappend rows [dict create items $current body $body well $well]
-            set current {}
-            set used 0.0
-        }
-        lappend current $item
-        set used [+ $used $width]
-    }
-    if {$current ne {}} {lappend rows [dict create items $current body $body well $well]}
-    return $rows
-}
-
-set p_items {}
-set n_items {}
-foreach group [list $ota_tail $bias_mirrors $startup_boost $dip_boost $rise_pullup $fold_sink $disable_switches $enable_inverter] {
+# Collect every item by the name the floorplan uses
+set pool [dict create]
+foreach group [list $enable_inverter $bias_mirrors $ota_tail $startup_detector $output_floor $fold_sink \
+        $startup_latch $startup_sink $fold_clamp $vctrl_preset $pass_gate_source \
+        $rise_pullup $disable_switches] {
     foreach device $group {
-        set item [device_item $device]
-        if {[string match p* [lindex $device 1]]} {lappend p_items $item} else {lappend n_items $item}
+        dict set pool [lindex $device 0] [device_item $device]
     }
 }
-lappend n_items [pair_item $ota_loads $ota_loads_unit]
-lappend n_items [strap_item $gate_strap]
+dict set pool ota_pair [pair_item $ota_pair $ota_pair_unit]
+dict set pool ota_loads [pair_item $ota_loads $ota_loads_unit]
+dict set pool control_array [array_item $control_array $control_unit]
+set strip 0
+foreach item [pass_items $pass_device] {
+    dict set pool [lindex $pass_device 0]/[incr strip] $item
+}
+dict set pool [lindex $gate_strap 0] [strap_item $gate_strap]
 
-set rows {}
-lappend rows {*}[pack $n_items vss psub]
-lappend rows {*}[pack [list [pair_item $ota_pair $ota_pair_unit]] [lindex $ota_pair_unit end] nwell]
-lappend rows {*}[pack [concat $p_items [pass_items $pass_device]] vin nwell]
-lappend rows {*}[pack [list [array_item $control_array $control_unit]] [lindex $control_unit end] nwell]
+# Check that the floorplan places every item once
+set placed {}
+foreach row $floorplan {
+    foreach segment $row {lappend placed {*}[lrange $segment 1 end]}
+}
+foreach name $placed {
+    if {![dict exists $pool $name]} {error "the floorplan places $name, which no list defines"}
+}
+foreach name [dict keys $pool] {
+    set times [llength [lsearch -all -exact $placed $name]]
+    if {$times != 1} {error "the floorplan places $name $times times"}
+}
 
 # Draw the rows
 load ldo_core -silent
 
 set tracks {}
 set base 0.0
-foreach row $rows {
-    set body [dict get $row body]
-    set items [dict get $row items]
+set well_top -10.0
+foreach row $floorplan {
+    set segments [lmap segment $row {
+        list [lindex $segment 0] [lmap name [lrange $segment 1 end] {dict get $pool $name}]
+    }]
 
     # Collect the nets of this row
     set bottom_bars 0
     set lower {}
     set upper {}
+    set bodies {}
     set height 0.0
-    foreach item $items {
-        set height [max $height [item_height $item]]
-        if {[dict get $item kind] eq "strap"} {
-            lappend lower [dict get $item bottom]
-            lappend upper [dict get $item top]
-            continue
+    foreach segment $segments {
+        lassign $segment body items
+        if {$body ni $bodies} {lappend bodies $body}
+        foreach item $items {
+            set height [max $height [item_height $item]]
+            if {[dict get $item kind] eq "strap"} {
+                lappend lower [dict get $item bottom]
+                lappend upper [dict get $item top]
+                continue
+            }
+            if {[dict get $item kind] eq "mos"} {
+                foreach net [dict get $item columns] {if {$net ne $body} {lappend lower $net}}
+            } else {
+                set bottom_bars 1
+            }
+            lappend upper {*}[dict get $item gates]
         }
-        if {[dict get $item kind] eq "mos"} {
-            foreach net [dict get $item columns] {if {$net ne $body} {lappend lower $net}}
-        } else {
-            set bottom_bars 1
-        }
-        lappend upper {*}[dict get $item gates]
     }
     set lower [lsort -unique $lower]
     set upper [lsort -unique $upper]
 
-    # Supply and output tracks are wide, because the pass device draws its 2 mA through them
-    set strip [expr {$body in $wide_nets ? 1.0 : 0.2}]
-    set tap [+ $base 0.25 $strip]
+    # Tap levels, one for each body in the row, clear of the wells of the row below
     set level [dict create]
-    set halves [dict create]
-    set y [+ $tap $strip]
+    set y $base
+    foreach body $bodies {
+        set tap [max [+ $y 0.45] [+ $well_top 1.75]]
+        dict set level tap,$body $tap
+        set y [+ $tap 0.5]
+    }
+    set y [- $y 0.3]
     foreach net $lower {
-        set half [expr {$net in $wide_nets ? 1.0 : 0.16}]
-        dict set level lower,$net [+ $y 0.3 $half]
-        dict set halves lower,$net $half
-        set y [+ $y 0.3 $half $half]
+        dict set level lower,$net [+ $y 0.46]
+        set y [+ $y 0.62]
     }
     set diff [+ $y 0.5 [* $bottom_bars 0.6]]
     set y [+ $diff $height 0.48 0.6]
@@ -499,149 +530,155 @@ foreach row $rows {
     }
     set top [- $y 0.44]
 
-    # Place the items, flush right so that the tracks to the spines stay short
+    # Place the segments, flush right so that the tracks to the spines stay short
+    # Segments on different bodies stand 2.4 um apart, for the well and tap spacing.
     set span 0.0
-    foreach item $items {
-        lassign [item_span $item] a b
-        set span [+ $span [- $b $a] 0.6]
+    foreach segment $segments {
+        set span [+ $span 0.3 2.4]
+        foreach item [lindex $segment 1] {
+            lassign [item_span $item] a b
+            set span [+ $span [- $b $a] 0.6]
+        }
     }
-    set left [max 0.0 [- $row_width $span]]
-    set x [+ $left 0.6]
+    set span [- $span 2.4]
+    set x [max 0.0 [- $row_width $span]]
+    set row_left $x
     set extents [dict create]
-    foreach item $items {
-        lassign [item_span $item] a b
-        set origin [- $x $a]
-        set cell [dict get $item cell]
-        set info [dict get $made $cell]
-        if {[dict get $item kind] eq "strap"} {
-            set pads [dict get $info pads]
-            set centre [- [+ $diff 0.3] [lindex $pads 0 1]]
+    foreach segment $segments {
+        lassign $segment body items
+        set left $x
+        set x [+ $x 0.6]
+        foreach item $items {
+            lassign [item_span $item] a b
+            set origin [- $x $a]
+            set cell [dict get $item cell]
+            set info [dict get $made $cell]
+            if {[dict get $item kind] eq "strap"} {
+                set pads [dict get $info pads]
+                set centre [- [+ $diff 0.3] [lindex $pads 0 1]]
+                box values 0 0 0 0
+                getcell $cell child 0 0 parent [grid $origin]um [grid $centre]um
+                set low [+ $centre [lindex $pads 0 1]]
+                set high [+ $centre [lindex $pads 1 3]]
+                set yb [dict get $level lower,[dict get $item bottom]]
+                set yt [dict get $level upper,[dict get $item top]]
+                rect m1 [- $origin 0.13] [- $yb 0.18] [+ $origin 0.13] [+ $low 0.1]
+                via1_at $origin $yb
+                rect m1 [- $origin 0.13] [- $high 0.1] [+ $origin 0.13] [+ $yt 0.18]
+                via1_at $origin $yt
+                dict lappend extents lower,[dict get $item bottom] $origin
+                dict lappend extents upper,[dict get $item top] $origin
+                set x [+ $x [- $b $a] 0.6]
+                continue
+            }
+            set centre [- $diff [dict get $info bottom]]
             box values 0 0 0 0
             getcell $cell child 0 0 parent [grid $origin]um [grid $centre]um
-            set low [+ $centre [lindex $pads 0 1]]
-            set high [+ $centre [lindex $pads 1 3]]
-            set yb [dict get $level lower,[dict get $item bottom]]
-            set yt [dict get $level upper,[dict get $item top]]
-            rect m1 [- $origin 0.13] [- $yb 0.18] [+ $origin 0.13] [+ $low 0.1]
-            via1_at $origin $yb
-            rect m1 [- $origin 0.13] [- $high 0.1] [+ $origin 0.13] [+ $yt 0.18]
-            via1_at $origin $yt
-            dict lappend extents lower,[dict get $item bottom] $origin
-            dict lappend extents upper,[dict get $item top] $origin
-            set x [+ $x [- $b $a] 0.6]
-            continue
-        }
-        set centre [- $diff [dict get $info bottom]]
-        box values 0 0 0 0
-        getcell $cell child 0 0 parent [grid $origin]um [grid $centre]um
-        set width [dict get $info height]
-        set dtop [+ $diff $width]
+            set width [dict get $info height]
+            set dtop [+ $diff $width]
 
-        # Pass strips carry source and drain on metal2 stripes over the fingers, so the gate has bars at both ends
-        if {[dict get $item kind] eq "pass"} {
-            set columns [dict get $info columns]
-            set stripes [dict create [dict get $item source] [list [+ $diff 0.3] [+ $diff [/ $width 2.0] -0.2]] \
-                [dict get $item drain] [list [- $dtop [/ $width 2.0] -0.2] [- $dtop 0.3]]]
-            foreach column $columns net [dict get $item columns] {
-                set cx [+ $origin $column]
-                lassign [dict get $stripes $net] s1 s2
-                rect via1 [- $cx 0.13] [+ $s1 0.06] [+ $cx 0.13] [- $s2 0.06]
-                rect m1 [- $cx 0.13] $s1 [+ $cx 0.13] $s2
-            }
-            dict for {net span} $stripes {
-                lassign $span s1 s2
-                set x1 [- [+ $origin [lindex $columns 0]] 0.2]
-                set x2 [+ [+ $origin [lindex $columns end]] 0.2]
-                rect m2 $x1 $s1 $x2 $s2
-                lappend tracks [list $net [/ [+ $s1 $s2] 2.0] $x1 $x2 [/ [- $s2 $s1] 2.0]]
-            }
-            set gates [dict get $info gates]
-            set g1 [+ $origin [lindex $gates 0 0]]
-            set g2 [+ $origin [lindex $gates end 1]]
-            gate_bar $g1 $g2 $diff -1
-            set xl [- [+ $origin [lindex $columns 0]] 0.645]
-            set xr [+ [+ $origin [lindex $columns end]] 0.645]
-            foreach link [list $xl $xr] {
-                rect m1 [- $link 0.15] [- $diff 0.48] [+ $link 0.15] [+ $dtop 0.48]
-            }
-            rect m1 [- $xl 0.15] [- $diff 0.48] [+ $xr 0.15] [- $diff 0.19]
-            rect m1 [- $xl 0.15] [+ $dtop 0.19] [+ $xr 0.15] [+ $dtop 0.48]
-        }
-
-        # Source and drain columns down to their tracks
-        foreach column [dict get $info columns] net [dict get $item columns] {
-            if {[dict get $item kind] eq "pass"} break
-            set cx [+ $origin $column]
-            if {$net eq $body} {
-                rect m1 [- $cx 0.115] $tap [+ $cx 0.115] [+ $diff 0.05]
-            } else {
-                set ty [dict get $level lower,$net]
-                set half [dict get $halves lower,$net]
-                rect m1 [- $cx 0.115] [- $ty $half] [+ $cx 0.115] [+ $diff 0.05]
-                if {$half > 0.5} {
-                    rect via1 [- $cx 0.13] [- $ty $half -0.06] [+ $cx 0.13] [+ $ty $half -0.06]
-                    rect m1 [- $cx 0.13] [- $ty $half] [+ $cx 0.13] [+ $ty $half]
-                } else {
-                    via1_at $cx $ty
+            # Pass strips carry source and drain on metal2 stripes over the fingers, so the gate has bars at both ends
+            if {[dict get $item kind] eq "pass"} {
+                set columns [dict get $info columns]
+                set stripes [dict create [dict get $item source] [list [+ $diff 0.3] [+ $diff [/ $width 2.0] -0.2]] \
+                    [dict get $item drain] [list [- $dtop [/ $width 2.0] -0.2] [- $dtop 0.3]]]
+                foreach column $columns net [dict get $item columns] {
+                    set cx [+ $origin $column]
+                    lassign [dict get $stripes $net] s1 s2
+                    rect via1 [- $cx 0.13] [+ $s1 0.06] [+ $cx 0.13] [- $s2 0.06]
+                    rect m1 [- $cx 0.13] $s1 [+ $cx 0.13] $s2
                 }
-                dict lappend extents lower,$net $cx
+                dict for {net span} $stripes {
+                    lassign $span s1 s2
+                    set x1 [- [+ $origin [lindex $columns 0]] 0.2]
+                    set x2 [+ [+ $origin [lindex $columns end]] 0.2]
+                    rect m2 $x1 $s1 $x2 $s2
+                    lappend tracks [list $net [/ [+ $s1 $s2] 2.0] $x1 $x2 [/ [- $s2 $s1] 2.0]]
+                }
+                set gates [dict get $info gates]
+                set g1 [+ $origin [lindex $gates 0 0]]
+                set g2 [+ $origin [lindex $gates end 1]]
+                gate_bar $g1 $g2 $diff -1
+                set xl [- [+ $origin [lindex $columns 0]] 0.645]
+                set xr [+ [+ $origin [lindex $columns end]] 0.645]
+                foreach link [list $xl $xr] {
+                    rect m1 [- $link 0.15] [- $diff 0.48] [+ $link 0.15] [+ $dtop 0.48]
+                }
+                rect m1 [- $xl 0.15] [- $diff 0.48] [+ $xr 0.15] [- $diff 0.19]
+                rect m1 [- $xl 0.15] [+ $dtop 0.19] [+ $xr 0.15] [+ $dtop 0.48]
             }
-        }
 
-        # Gate bars, one for each run of fingers on the same net
-        set gates [dict get $info gates]
-        set nets [dict get $item gates]
-        set start 0
-        for {set k 0} {$k < [llength $nets]} {incr k} {
-            if {$k + 1 < [llength $nets] && [lindex $nets $k+1] eq [lindex $nets $k]} continue
-            set net [lindex $nets $k]
-            set g1 [+ $origin [lindex $gates $start 0]]
-            set g2 [+ $origin [lindex $gates $k 1]]
-            set mid [/ [+ $g1 $g2] 2.0]
-            if {$g2 - $g1 < 0.43} {
-                set g1 [- $mid 0.215]
-                set g2 [+ $mid 0.215]
+            # Source and drain columns down to their tracks
+            foreach column [dict get $info columns] net [dict get $item columns] {
+                if {[dict get $item kind] eq "pass"} break
+                set cx [+ $origin $column]
+                if {$net eq $body} {
+                    rect m1 [- $cx 0.115] [dict get $level tap,$body] [+ $cx 0.115] [+ $diff 0.05]
+                } else {
+                    set ty [dict get $level lower,$net]
+                    rect m1 [- $cx 0.115] [- $ty 0.16] [+ $cx 0.115] [+ $diff 0.05]
+                    via1_at $cx $ty
+                    dict lappend extents lower,$net $cx
+                }
             }
-            gate_bar $g1 $g2 $dtop 1
-            set ty [dict get $level upper,$net]
-            foreach feed [dict get $item feeds] {
-                set fx [+ $g1 0.16 [* $feed [- $g2 $g1 0.32]]]
-                rect m1 [- $fx 0.13] [+ $dtop 0.3] [+ $fx 0.13] $ty
-                via1_at $fx $ty
-                dict lappend extents upper,$net $fx
-            }
-            set start [+ $k 1]
-        }
-        set x [+ $x [- $b $a] 0.6]
-    }
-    set right [- $x 0.3]
 
-    # Body tap strip under the row
-    if {[dict get $row well] eq "nwell"} {
-        rect nwell [- $left 0.2] [- $tap 0.45] [+ $right 0.2] [+ $diff $height 0.35]
-        rect nsd $left [- $tap 0.25] $right [+ $tap 0.25]
-        rect nsc [+ $left 0.12] [- $tap 0.085] [- $right 0.12] [+ $tap 0.085]
-    } else {
-        rect psd $left [- $tap 0.25] $right [+ $tap 0.25]
-        rect psc [+ $left 0.12] [- $tap 0.085] [- $right 0.12] [+ $tap 0.085]
+            # Gate bars, one for each run of fingers on the same net
+            set gates [dict get $info gates]
+            set nets [dict get $item gates]
+            set start 0
+            for {set k 0} {$k < [llength $nets]} {incr k} {
+                if {$k + 1 < [llength $nets] && [lindex $nets $k+1] eq [lindex $nets $k]} continue
+                set net [lindex $nets $k]
+                set g1 [+ $origin [lindex $gates $start 0]]
+                set g2 [+ $origin [lindex $gates $k 1]]
+                set mid [/ [+ $g1 $g2] 2.0]
+                if {$g2 - $g1 < 0.43} {
+                    set g1 [- $mid 0.215]
+                    set g2 [+ $mid 0.215]
+                }
+                gate_bar $g1 $g2 $dtop 1
+                set ty [dict get $level upper,$net]
+                foreach feed [dict get $item feeds] {
+                    set fx [+ $g1 0.16 [* $feed [- $g2 $g1 0.32]]]
+                    rect m1 [- $fx 0.13] [+ $dtop 0.3] [+ $fx 0.13] $ty
+                    via1_at $fx $ty
+                    dict lappend extents upper,$net $fx
+                }
+                set start [+ $k 1]
+            }
+            set x [+ $x [- $b $a] 0.6]
+        }
+        set right [- $x 0.3]
+
+        # Body tap strip under the segment
+        set tap [dict get $level tap,$body]
+        if {$body eq "vss"} {
+            rect psd $left [- $tap 0.25] $right [+ $tap 0.25]
+            rect psc [+ $left 0.12] [- $tap 0.085] [- $right 0.12] [+ $tap 0.085]
+        } else {
+            set nwell_top [+ $diff $height 0.35]
+            rect nwell [- $left 0.2] [- $tap 0.45] [+ $right 0.2] $nwell_top
+            rect nsd $left [- $tap 0.25] $right [+ $tap 0.25]
+            rect nsc [+ $left 0.12] [- $tap 0.085] [- $right 0.12] [+ $tap 0.085]
+            set well_top [max $well_top $nwell_top]
+        }
+        rect li [+ $left 0.04] [- $tap 0.085] [- $right 0.04] [+ $tap 0.085]
+        rect mcon [+ $left 0.12] [- $tap 0.085] [- $right 0.12] [+ $tap 0.085]
+        rect m1 [+ $left 0.06] [- $tap 0.2] [- $right 0.06] [+ $tap 0.2]
+        rect via1 [+ $left 0.2] [- $tap 0.13] [- $right 0.2] [+ $tap 0.13]
+        lappend tracks [list $body $tap [+ $left 0.1] $right 0.2]
+        set x [+ $right 2.4]
     }
-    rect li [+ $left 0.04] [- $tap 0.085] [- $right 0.04] [+ $tap 0.085]
-    rect mcon [+ $left 0.12] [- $tap 0.085] [- $right 0.12] [+ $tap 0.085]
-    rect m1 [+ $left 0.06] [- $tap 0.2] [- $right 0.06] [+ $tap 0.2]
-    rect via1 [+ $left 0.2] [- $tap 0.13] [- $right 0.2] [+ $tap 0.13]
-    lappend tracks [list $body $tap [+ $left 0.1] $right $strip]
 
     # Row tracks, kept for the spines
     dict for {key xs} $extents {
         lassign [split $key ,] side net
-        set ty [dict get $level $key]
-        set half [expr {[dict exists $halves $key] ? [dict get $halves $key] : 0.16}]
-        lappend tracks [list $net $ty [- [min {*}$xs] 0.18] [+ [max {*}$xs] 0.18] $half]
+        lappend tracks [list $net [dict get $level $key] [- [min {*}$xs] 0.18] [+ [max {*}$xs] 0.18] 0.16]
     }
-    puts "ldo_core: row at [grid $base] um, [llength $items] items, body $body"
+    puts "ldo_core: row at [grid $base] um, [llength $segments] segments from [grid $row_left] um, on [join $bodies {, }]"
     set base [+ $top 0.7]
 }
-
+set rows_top $base
 # Capacitor arrays over the rows
 # Lower arrays stand side by side with their bottom buses in levels under the shelf. Upper arrays
 # stand above the last lower one, on levels of their own. Top plates are strapped on metal5, so
@@ -728,22 +765,58 @@ foreach strap $straps {
 set right_edge 0.0
 foreach track $tracks {set right_edge [max $right_edge [lindex $track 3]]}
 set right_edge [max $right_edge $caps_right]
+set spans [dict create]
+foreach track $tracks {dict lappend spans [lindex $track 0] [lindex $track 1]}
+foreach bus $buses {dict lappend spans [lindex $bus 0] [lindex $bus 1]}
+foreach strap $chosen {dict lappend spans [lindex $strap 0] [lindex $strap 1]}
 set spine_nets {}
-set rows_of [dict create]
-foreach track $tracks {dict lappend rows_of [lindex $track 0] [lindex $track 1]}
-foreach bus $buses {dict lappend rows_of [lindex $bus 0] bus}
-foreach strap $chosen {dict lappend rows_of [lindex $strap 0] strap}
-dict for {net ys} $rows_of {
+dict for {net ys} $spans {
     if {[llength $ys] > 1 || $net in $ports} {lappend spine_nets $net}
 }
-set spine_nets [lsort $spine_nets]
+
+# Order the spines with the fast nodes nearest the rows and the wide nets outermost
+set inner [lmap net $fast_nets {expr {$net in $spine_nets ? $net : [continue]}}]
+set outer [lmap net $wide_nets {expr {$net in $spine_nets ? $net : [continue]}}]
+set middle [lsort [lmap net $spine_nets {expr {$net in $inner || $net in $outer ? [continue] : $net}}]]
+set spine_nets [concat $inner $middle $outer]
+
+# Give each spine the innermost column that is free over its span
+# Supply and output spines are wide and have columns of their own, because the pass device draws its 2 mA
+# through them.
+set columns {}
 set spine [dict create]
-set x [+ $right_edge 1.6]
 foreach net $spine_nets {
-    set w [expr {$net in $wide_nets ? 2.0 : 0.6}]
-    dict set spine $net [list $x [+ $x $w]]
+    set ys [dict get $spans $net]
+    set low [- [min {*}$ys] 1.4]
+    set high [+ [max {*}$ys] 1.4]
+    set column 0
+    foreach taken $columns {
+        if {$net ni $wide_nets && [lindex $taken 0] ne "wide"} {
+            set free 1
+            foreach span [lrange $taken 1 end] {
+                if {$low < [lindex $span 1] + 0.6 && $high > [lindex $span 0] - 0.6} {set free 0}
+            }
+            if {$free} break
+        }
+        incr column
+    }
+    if {$column == [llength $columns]} {
+        lappend columns [list [expr {$net in $wide_nets ? "wide" : "narrow"}]]
+    }
+    lset columns $column [list {*}[lindex $columns $column] [list $low $high]]
+    dict set spine $net $column
+}
+set x [+ $right_edge 1.6]
+set column_x {}
+foreach taken $columns {
+    set w [expr {[lindex $taken 0] eq "wide" ? 2.0 : 0.6}]
+    lappend column_x [list $x [+ $x $w]]
     set x [+ $x $w 0.4]
 }
+dict for {net column} $spine {
+    dict set spine $net [lindex $column_x $column]
+}
+puts "ldo_core: [llength $spine_nets] spines in [llength $columns] columns from [grid $right_edge] um"
 
 foreach net $spine_nets {
     lassign [dict get $spine $net] sx1 sx2

@@ -22,7 +22,7 @@ PARALLEL_RUNS = 2
 
 REJECTION_HZ = 1e3
 SLEW_EDGE_S = 110e-6
-SLEW_DIP_V = 0.15
+SLEW_DIP_V = 0.05
 SLOPE_SPAN_S = 10e-9
 IQ_WINDOW_S = (110e-6, 160e-6)
 
@@ -281,12 +281,13 @@ def characterise(folder, header, netlist):
     rejection = read_table(folder / "rejection.txt", ["frequency", "ratio"])
     rejection_db = attenuation_db(rejection["frequency"], rejection["ratio"], REJECTION_HZ)
 
-    # pass gate's slew, as the pass current's relative rate once the output has dipped 150 mV
+    # pass gate's slew, as the pass current's relative rate once the output has dipped 50 mV
+    # Every corner's dip passes 50 mV well before its lowest point, where the rate still grows with the dip.
     slew = read_table(folder / "slew.txt", ["time", "v(vout)", "pass_current"])
     slew_rate = rate_at_dip(slew["time"], slew["v(vout)"], slew["pass_current"], SLEW_EDGE_S, SLEW_DIP_V,
                             SLOPE_SPAN_S)
     if slew_rate <= 0:
-        raise CharacterisationError("the pass current falls at the 150 mV dip")
+        raise CharacterisationError(f"the pass current falls at the {1000 * SLEW_DIP_V:g} mV dip")
 
     parameters = {
         "IQ_A": iq_a,

@@ -6,7 +6,7 @@ module livfold_model #(
     parameter real IQ_A         = 5.2e-6,   // quiescent current
     parameter real RDROP_OHM    = 10.0,     // dropout resistance
     parameter real BANDWIDTH_HZ = 3.6e7,    // loop bandwidth at 2 mA
-    parameter real SLEW_PER_S   = 2.0e7,    // pass-gate slew, as e-folds of pass current per second
+    parameter real SLEW_PER_S   = 2.4e7,    // pass-gate slew at a 50 mV dip, as e-folds of pass current per second
     parameter real REJECTION_DB = 48.0,     // supply rejection
     parameter real STEP_NS      = 0.5
 ) (
@@ -26,8 +26,7 @@ module livfold_model #(
     localparam real I_FULL_A   = 2.0e-3;      // load at which BANDWIDTH_HZ is taken
     localparam real I_FLOOR_A  = 2.0e-6;      // divider and floor sink on vout, part of IQ_A
     localparam real OUTER_HZ   = 3.0e4;       // OTA integrator crossover
-    localparam real DEAD_V     = 0.02;        // adaptive sink dead zone
-    localparam real BOOST_V    = 0.08;        // dip beyond the dead zone for the full boost
+    localparam real SLEW_DIP_V = 0.05;        // dip at which SLEW_PER_S is taken
 
     real dt;
     real vset;
@@ -37,16 +36,14 @@ module livfold_model #(
     real g_loop;
     real dvout;
     real dipass;
-    real boost;
-    real rise_limit;
+    real dip;
+    real slew_limit;
     real ipass_max;
-    logic settled;
 
     initial begin
         vout    = 0.0;
         iin     = 0.0;
         ipass   = 0.0;
-        settled = 1'b0;
     end
 
     always begin
@@ -65,25 +62,27 @@ module livfold_model #(
             dvout = (ipass - iload - ifloor) / COUT_F * dt;
 
             // FVF loop: its transconductance, 2 pi BW Cout at the full load, scales with the
-            // pass current as gm(MP) does, and the OTA integrates the remaining error
+            // pass current as gm(MP) does
             g_loop = 2.0 * PI * BANDWIDTH_HZ * COUT_F * (ipass + I_FLOOR_A) / I_FULL_A;
-            dipass = g_loop * (-dvout + 2.0 * PI * OUTER_HZ * error * dt);
+            dipass = -g_loop * dvout;
 
-            // class-AB paths: beyond their dead zone the sink and the pull-up slew the pass gate,
-            // which moves the pass current by a share of itself per second
-            // Both stay off until the output has first reached its set point.
-            if (vout >= vset - DEAD_V) settled = 1'b1;
-            if (!settled || (error < DEAD_V && error > -DEAD_V)) boost = 0.0;
-            else if (error > 0.0) boost = (error - DEAD_V) / BOOST_V;
-            else boost = (error + DEAD_V) / BOOST_V;
-            if (boost > 1.0) boost = 1.0;
-            if (boost < -1.0) boost = -1.0;
-            rise_limit = SLEW_PER_S * (ipass + I_FLOOR_A) * dt;
-            dipass = dipass + boost * rise_limit;
+            // Cc path
+            // While vout falls, Cc drags the fold node down and the cascode discharges the pass
+            // gate, so the pass current rises by a share of itself per second that grows with the
+            // dip from zero, SLEW_PER_S at SLEW_DIP_V.
+            dip = (error > 0.0) ? error : 0.0;
+            if (dvout < 0.0) dipass = dipass + SLEW_PER_S * dip / SLEW_DIP_V * (ipass + I_FLOOR_A) * dt;
 
-            // pass gate slew
-            if (dipass > rise_limit) dipass = rise_limit;
-            if (dipass < -rise_limit) dipass = -rise_limit;
+            // OTA integrates the remaining error
+            dipass = dipass + g_loop * 2.0 * PI * OUTER_HZ * error * dt;
+
+            // gate slew bound
+            // The rate taken at SLEW_DIP_V already holds the loop's own answer, so the sum may not
+            // pass it there, nor the Cc path's rate at a deeper dip.
+            slew_limit = SLEW_PER_S * (ipass + I_FLOOR_A) * dt;
+            if (dip > SLEW_DIP_V) slew_limit = slew_limit * dip / SLEW_DIP_V;
+            if (dipass > slew_limit) dipass = slew_limit;
+            if (dipass < -slew_limit) dipass = -slew_limit;
             ipass = ipass + dipass;
 
             // dropout: the pass device fully on is a resistor
@@ -95,7 +94,6 @@ module livfold_model #(
             iin  = ipass + IQ_A - I_FLOOR_A;
         end else begin
             ipass   = 0.0;
-            settled = 1'b0;
             vout    = vout - (iload + ifloor) / COUT_F * dt;
             iin     = 0.0;
         end

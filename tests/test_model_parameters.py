@@ -1,6 +1,7 @@
 """Model parameter extraction"""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -213,3 +214,60 @@ def test_rate_at_dip_without_the_time_before_the_edge_fails():
     times, vout, currents = dip_and_exponential(2.3e7, 1e6)
     with pytest.raises(ch.CharacterisationError):
         ch.rate_at_dip(times, vout, currents, 0.2e-6, 0.15, 10e-9)
+
+
+def test_rate_at_the_model_dip_tells_a_factor_of_two():
+    slow = ch.rate_at_dip(*dip_and_exponential(1.2e7, 1e6), 2e-6, ch.SLEW_DIP_V, ch.SLOPE_SPAN_S)
+    fast = ch.rate_at_dip(*dip_and_exponential(2.4e7, 1e6), 2e-6, ch.SLEW_DIP_V, ch.SLOPE_SPAN_S)
+    assert slow == pytest.approx(1.2e7, rel=0.01)
+    assert fast / slow == pytest.approx(2.0, rel=0.01)
+
+
+def test_rate_at_dip_is_relative_to_the_level_before_the_edge():
+    times, vout, currents = dip_and_exponential(2e7, 1e6, level=1.25)
+    assert ch.rate_at_dip(times, vout, currents, 2e-6, 0.05, 10e-9) == pytest.approx(2e7, rel=0.01)
+
+
+@pytest.mark.parametrize("rates", [(1e7, 3e7), (3e7, 1e7)])
+def test_rate_at_dip_takes_the_first_of_two_dips(rates):
+    # two 80 mV dips, 1 us apart, with the pass current rising at a different rate in each
+    times = [index * 1e-9 for index in range(4001)]
+    vout, currents = [], []
+    current = 10e-6
+    for index, time in enumerate(times):
+        first = 1e6 * min(max(time - 1e-6, 0.0), 80e-9) if time < 1.5e-6 else 0.0
+        second = 1e6 * min(max(time - 2.5e-6, 0.0), 80e-9) if time < 3e-6 else 0.0
+        vout.append(1.2 - first - second)
+        if index:
+            rate = rates[0] if time < 2e-6 else rates[1]
+            current *= math.exp(rate * 1e-9)
+        currents.append(current)
+    assert ch.rate_at_dip(times, vout, currents, 1e-6, 0.05, 10e-9) == pytest.approx(rates[0], rel=0.01)
+
+
+# slew tables
+
+def test_slew_table_gives_its_known_rate():
+    table = ch.read_table(CASES / "slew.txt", ["time", "v(vout)", "pass_current"])
+    rate = ch.rate_at_dip(table["time"], table["v(vout)"], table["pass_current"], ch.SLEW_EDGE_S, ch.SLEW_DIP_V,
+                          ch.SLOPE_SPAN_S)
+    assert rate == pytest.approx(2.5e7, rel=0.01)
+
+
+def test_slew_table_whose_dip_stops_short_fails():
+    table = ch.read_table(CASES / "slew_shallow.txt", ["time", "v(vout)", "pass_current"])
+    with pytest.raises(ch.CharacterisationError, match="never falls 50 mV"):
+        ch.rate_at_dip(table["time"], table["v(vout)"], table["pass_current"], ch.SLEW_EDGE_S, ch.SLEW_DIP_V,
+                       ch.SLOPE_SPAN_S)
+
+
+def test_slew_table_without_the_pass_current_fails():
+    with pytest.raises(ch.CharacterisationError, match="no column pass_current"):
+        ch.read_table(CASES / "slew_no_current.txt", ["time", "v(vout)", "pass_current"])
+
+
+def test_model_takes_the_slew_at_the_measured_dip():
+    text = (Path(__file__).resolve().parent.parent / "model" / "livfold_model.sv").read_text()
+    match = re.search(r"localparam real SLEW_DIP_V\s*=\s*([0-9.eE+-]+);", text)
+    assert match, "the model declares no SLEW_DIP_V"
+    assert float(match.group(1)) == ch.SLEW_DIP_V

@@ -14,27 +14,30 @@ import settle  # noqa: E402
 STEP = 10e-9
 
 
-def write_run(path, shape, enable_at=2e-6, stop=60e-6):
+def write_run(path, shape, enable_at=2e-6, stop=60e-6, edge=None):
+    def enable(time):
+        return 1.8 if time >= enable_at else 0.0
+
+    edge = edge or enable
     lines = []
     count = int(round(stop / STEP))
     for index in range(count + 1):
         time = index * STEP
-        enable = 1.8 if time >= enable_at else 0.0
-        lines.append(f"{time:.9e} {shape(time):.9e} {time:.9e} {enable:.9e}")
+        lines.append(f"{time:.9e} {shape(time):.9e} {time:.9e} {edge(time):.9e}")
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def measured(path):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "settle.py"), str(path)], capture_output=True, text=True)
-    return done
+def measured(path, *options):
+    command = [sys.executable, str(ROOT / "benches" / "settle.py"), str(path), *options]
+    return subprocess.run(command, capture_output=True, text=True)
 
 
-def figure(done):
+def figure(done, name="settle_us"):
     for line in done.stdout.splitlines():
-        if line.startswith("settle_us = "):
+        if line.startswith(f"{name} = "):
             return float(line.split("=")[1])
-    raise AssertionError(f"no figure in {done.stdout!r}")
+    raise AssertionError(f"no {name} in {done.stdout!r}")
 
 
 def exponential(tau, start=2e-6):
@@ -62,15 +65,15 @@ def test_time_counts_from_enable(tmp_path):
     assert figure(done) == pytest.approx(2e-6 * math.log(50) * 1e6, abs=0.02)
 
 
-def ringing(first_sign):
-    """A step that leaves the band above at 10 us and below at 14 us, or the other way round."""
+def ringing(first_sign, start=2e-6, level=1.2, first=(9e-6, 11e-6), second=(13e-6, 15e-6)):
+    """A step that leaves the band one way in the first window and the other way in the second."""
     def shape(time):
-        if time < 2e-6:
+        if time < start:
             return 0.0
-        value = 1.2
-        if 9e-6 <= time < 11e-6:
+        value = level
+        if first[0] <= time < first[1]:
             value += first_sign * 0.05
-        if 13e-6 <= time < 15e-6:
+        if second[0] <= time < second[1]:
             value -= first_sign * 0.05
         return value
     return shape
@@ -115,3 +118,90 @@ def test_falling_enable_fails(tmp_path):
     path = tmp_path / "fall.dat"
     path.write_text("".join(f"{n * 1e-6:e} 1.2 {n * 1e-6:e} {1.8 if n < 5 else 0.0}\n" for n in range(40)))
     assert measured(path).returncode != 0
+
+
+# Recovery after the end of a load edge
+
+CASES = ROOT / "tests" / "cases" / "settle"
+
+
+def ramp(levels):
+    """Piecewise-linear load through (time, current) corners, held after the last."""
+    def load(time):
+        for (start, low), (end, high) in zip(levels, levels[1:]):
+            if start <= time < end:
+                return low + (high - low) * (time - start) / (end - start)
+        return levels[-1][1] if time >= levels[-1][0] else levels[0][1]
+    return load
+
+
+STEP_LOAD = ramp([(0, 0.0), (30e-6, 0.0), (31e-6, 10e-6), (150e-6, 10e-6), (151e-6, 2e-3)])
+
+
+def recovery(tau, sign=-1, edge_end=151e-6, final=1.19, depth=0.2):
+    """Flat output, an excursion of the given sign over the edge, then a first-order return."""
+    def shape(time):
+        if time < edge_end - 1e-6:
+            return final
+        if time < edge_end:
+            return final + sign * depth * (time - edge_end + 1e-6) / 1e-6
+        return final + sign * depth * math.exp(-(time - edge_end) / tau)
+    return shape
+
+
+def recovery_run(path, shape, load=STEP_LOAD):
+    return measured(write_run(path, shape, stop=200e-6, edge=load), "--after", "load")
+
+
+def test_recovery_known_answer(tmp_path):
+    print("recovery: 200 mV dip, tau 2 us, from the end of the edge at 151 us")
+    done = recovery_run(tmp_path / "step.dat", recovery(2e-6))
+    assert done.returncode == 0
+    # the dip is back within 2 % of 1.19 V after tau * ln(0.2 / 0.0238)
+    assert figure(done, "recovery_us") == pytest.approx(2.0 * math.log(0.2 / (0.02 * 1.19)), abs=0.02)
+
+
+def test_slower_recovery_is_longer_not_halved(tmp_path):
+    print("recovery: tau 4 us recovers twice as late")
+    fast = figure(recovery_run(tmp_path / "fast.dat", recovery(2e-6)), "recovery_us")
+    slow = figure(recovery_run(tmp_path / "slow.dat", recovery(4e-6)), "recovery_us")
+    assert slow == pytest.approx(2 * fast, rel=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_overshoot_and_dip_recover_alike(tmp_path, sign):
+    print(f"recovery: excursion of sign {sign}")
+    done = recovery_run(tmp_path / "sign.dat", recovery(2e-6, sign=sign))
+    assert figure(done, "recovery_us") == pytest.approx(2.0 * math.log(0.2 / (0.02 * 1.19)), abs=0.02)
+
+
+def test_recovery_counts_from_the_end_of_a_long_edge(tmp_path):
+    print("recovery: a 10 us edge from 141 to 151 us is timed from 151 us")
+    load = ramp([(0, 10e-6), (141e-6, 10e-6), (151e-6, 2e-3)])
+    done = recovery_run(tmp_path / "long.dat", recovery(2e-6), load=load)
+    assert figure(done, "recovery_us") == pytest.approx(2.0 * math.log(0.2 / (0.02 * 1.19)), abs=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(10e-6, 2e-3), (2e-3, 1.9e-3)])
+def test_last_load_edge_wins_in_either_order(tmp_path, first, second):
+    print(f"recovery: load edges to {first * 1e3:g} mA at 31 us and {second * 1e3:g} mA at 151 us")
+    load = ramp([(0, 0.0), (30e-6, 0.0), (31e-6, first), (150e-6, first), (151e-6, second)])
+    done = recovery_run(tmp_path / "edges.dat", recovery(2e-6), load=load)
+    assert figure(done, "recovery_us") == pytest.approx(2.0 * math.log(0.2 / (0.02 * 1.19)), abs=0.02)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_last_excursion_after_the_load_edge_wins(tmp_path, sign):
+    print(f"recovery: excursions of sign {sign} then {-sign} after the edge")
+    shape = ringing(sign, start=0.0, level=1.19, first=(154e-6, 156e-6), second=(160e-6, 163e-6))
+    done = recovery_run(tmp_path / "ring.dat", shape)
+    # the later excursion ends at 163 us, 12 us after the edge
+    assert figure(done, "recovery_us") == pytest.approx(12.0, abs=0.02)
+
+
+@pytest.mark.parametrize("name", ["garbled_load.dat", "flat_load.dat", "edge_at_end.dat", "three_columns.dat", "absent.dat"])
+def test_bad_recovery_input_fails(name):
+    print(f"recovery: {name} must fail")
+    done = measured(CASES / name, "--after", "load")
+    assert done.returncode != 0
+    assert "recovery_us" not in done.stdout

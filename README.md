@@ -2,7 +2,7 @@
 
 Livfold is a capless low-dropout regulator IP in SKY130 for the always-on domain of a sensor-node chip. It turns a slowly discharging storage rail of 1.5 to 1.95 V into 1.2 V at up to 2 mA, on about 5 uA of quiescent current, from -20 to 85 C, with a 100 pF output capacitor on chip.
 
-The output stage is a folded, cascoded flipped voltage follower. The control transistor MC sits between vout and the OTA's output vctrl, and its drain current is folded by an NMOS cascode onto the gate of the pass device MP. The fold lets the pass gate rise close to vin, so MP can turn off at no load and high input. Two class-AB paths act only on large errors. A dip of vout sinks current from the fold node and the pass gate, and a rise of vout pulls the pass gate up. A five-transistor OTA with a pfet_01v8_lvt pair compares the 0.6 V bench reference with vout/2 from a res_xhigh_po divider, whose nodes carry small junction clamps to vss so that the resistor model cannot settle at its false operating point of hundreds of volts. A beta multiplier with its own start-up branch biases everything. en is buffered inside the core and the bias with an inverter whose threshold sits near vin/2.
+The output stage is a folded, cascoded flipped voltage follower. The control transistor MC sits between vout and the OTA's output vctrl, and its drain current is folded by an NMOS cascode onto the gate of the pass device MP. The fold lets the pass gate rise close to vin, so MP can turn off at no load and high input. The compensation capacitor Cc (10 pF) runs from vout to the fold node, so a dip of vout draws Cc's charge through the cascode from the pass gate at once, with no dead zone, and the cascode acts as the class-AB adaptive sink. A 2 pF sense of vout's rate of rise drives a pull-up on the pass gate once the rate passes a keeper, so a release is answered by a charge in proportion to the rise. A start-up latch, set while the regulator is disabled and cleared when vout first reaches its target, holds a start-up sink on the fold node and a preset of vctrl from a replica of MC. A five-transistor OTA with a pfet_01v8_lvt pair compares the 0.6 V bench reference with vout/2 from a res_xhigh_po divider, whose nodes carry small native junction clamps to vss so that the resistor model cannot settle at its false operating point of hundreds of volts. A beta multiplier with its own start-up branch biases everything. en is buffered inside the core and the bias with an inverter whose threshold sits near vin/2.
 
 A production tester raises `start` to run the built-in self-test. The sequencer turns on four NMOS load legs (10 uA, 0.5 mA, 1 mA and 1.5 mA) one at a time and checks vout with a window of two comparators at 1.10 V and 1.30 V. It then reports a pass flag and a status code.
 
@@ -12,7 +12,7 @@ A production tester raises `start` to run the built-in self-test. The sequencer 
    en ─┤ bias ├── ib ─►│ ldo_core                 │        test_mux ──► atb
        │      │        │  OTA ─► vctrl ─► MC      │             │
        │      │  vref ►│  fold cascode ─► pass gate ─► MP ─► vout ──┬── divider ─► vfb
-       │      │  vfb  ►│  dip sink, rise pull-up  │                 ├── cout
+       │      │  vfb  ►│  Cc on fold, rise pull-up│                 ├── cout
        │      │        └──────────────────────────┘                 ├── load_legs ◄── leg[3:0]
        │      └── ib_test ─► window (test_string, 2 comparators) ◄──┘
        │                        │ under, over          ▲ test_on
@@ -70,9 +70,11 @@ The crossings of process, supply, temperature and passives beyond the three corn
 
 ## Layout
 
-`ldo_core` is drawn by `layout/ldo_core.tcl` from the kit's Magic device generators, and `make layout` writes it to `build/layout/ldo_core.gds`. It measures 211 by 101 um (21,398 um2 in CI's `signoff run signoff/ldo_core.toml`, of which the capacitors take about half). The OTA pair is drawn in ABBA order and its loads alternate, each with tied dummies at both ends. MC and its 84 replicas form one array with dummies, and MP is two strips of 100 fingers with every gate contacted at both ends. Cc, the vctrl capacitor and the other capacitors are cap_mim_m3_1 units. Nets run on straight metal2 tracks in each row and on metal3 spines at the right edge, where the ports are labelled on metal3.
+`ldo_core` is drawn by `layout/ldo_core.tcl` from the kit's Magic device generators, and `make layout` writes it to `build/layout/ldo_core.gds`. It measures 255 by 103 um (26,326 um2 in `signoff run signoff/ldo_core.toml`), and its six MIM capacitors hold 15,926 um2 of it. A device with nf fingers in the netlist is drawn as one generator strip of nf fingers, and every device size is kept in one list for each group at the top of the script. The OTA pair is drawn in ABBA order and its loads alternate, each with tied dummies at both ends. MC and its preset replica form one array of 36 fingers with dummies, with MC's fingers in the middle, and MP is two strips of 100 fingers with every gate contacted at both ends. All capacitors are cap_mim_m3_1 units, Cc over the fold node's devices and the Miller and rise capacitors above the pass device.
 
-`signoff run signoff/ldo_core.toml` checks the layout with the kit's KLayout deck and Magic's full rules (zero errors), matches it against `circuits/ldo_core.spice` with Magic and Netgen, extracts it (capacitance only, 3.6 pF of wiring in the same run) and holds its quiescent current to the specification at tt. It also plants one layout fault (an array dummy tied to an inner column's net), which LVS must catch. `doc/ldo_core_layout.png` is a picture of the layout, made by `layout/plot.py` from the built GDS.
+The floorplan in the script lists the rows from the bottom, each as segments with their own body nets, so that the n and p devices of one node can share a row. Nets run on straight metal2 tracks in each row and on metal3 spines at the right edge, where the ports are labelled on metal3. Rows end flush right with the fast nodes (fold, pg, pass, rise and lift) at their right ends and on the innermost spines. The cascode, the pull-up and the pass gate source stand beside MP's gate feed and the rgate strap, so pg stays within one row.
+
+`signoff run signoff/ldo_core.toml` checks the layout with the kit's KLayout deck and Magic's full rules (zero errors), matches it against `circuits/ldo_core.spice` with Magic and Netgen, extracts it (capacitance only, 4.3 pF of wiring in the same run, about 1.4 pF of it between the two plates of the MIM units themselves) and holds its quiescent current to the specification at tt. It also plants one layout fault (an array dummy tied to an inner column's net), which LVS must catch. `doc/ldo_core_layout.png` is a picture of the layout, made by `layout/plot.py` from the built GDS.
 
 ## Ports
 
@@ -105,14 +107,15 @@ A run waits 16 cycles after test_on rises, then holds each leg for 32 cycles and
 
 ## Use
 
-You need the tools below on PATH and the sky130A kit under `$PDK_ROOT`.
+You need the tools below on PATH, the sky130A kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. Every target that simulates the extracted core draws it first.
 
 | command | what it does |
 |---|---|
-| `make selftest` | builds the sequencer and runs the whole circuit's self-test at the typical corner |
+| `make test` | installs pytest into `build/venv` on its first run, builds the sequencer's testbench and runs the unit tests |
+| `make selftest` | draws the core, builds the sequencer and runs the whole circuit's self-test on the extracted core at the typical corner |
 | `make layout` | draws the core into `build/layout/ldo_core.gds` |
 | `make check` | builds everything from source, runs the unit tests, then `signoff run` on `signoff/livfold.toml` (every row at every corner, on the extracted core) and on `signoff/ldo_core.toml` (DRC, LVS and extraction of the core) |
-| `make model` | takes the model's five parameters on the extracted core at tt, runs the model and the transistors through the load step and compares them |
+| `make model` | draws the core, takes the model's five parameters on the extracted core at tt, runs the model and the transistors through the load step and compares them |
 | `make logic` | runs the sequencer's testbench around the real-number models, and its reset test in Icarus |
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd and times it at the slow and fast corners |
 | `make crossings` | runs the shortest bench of each block at the crossings of `sweeps/crossings.toml` and writes `doc/crossings.rst` (outside CI) |
@@ -132,7 +135,7 @@ You need the tools below on PATH and the sky130A kit under `$PDK_ROOT`.
 | OpenROAD-flow-scripts (`$FLOW_HOME`), OpenROAD and Yosys | the sequencer's flow on sky130hd and its timing |
 | sky130A kit | device models, Magic's device generators, the KLayout DRC deck and the sky130_fd_sc_hd cells that drive the control pins in the benches |
 | Magic 8.3, Netgen 1.5, KLayout 0.30 | the core's layout, its DRC, LVS and extraction, and the layout picture |
-| Python 3 with pytest | unit tests, the start-up settling measurement, the model's parameter extraction and the flow's report reader |
+| Python 3 with venv, and pytest from PyPI in `build/venv` | unit tests, the settling and recovery measurement, the model's parameter extraction and the flow's report reader |
 | matplotlib, installed into `build/venv` by `make plots` | the datasheet's curves |
 | GNU make | the build |
 
