@@ -27,46 +27,50 @@ The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), is the user guide for a
 
 The core `ldo_core` is drawn (see Layout below), and every row is simulated with the core extracted from its layout, capacitance only. The other blocks are simulated from their schematics with the estimated wire loads of `livfold.spice`. The three locked corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -20 C, high resistance and capacitance) and fast (ff, 1.95 V, 85 C, low resistance and capacitance).
 
-Every figure below comes from `signoff run signoff/livfold.toml` in the CI run of commit 6cee862 on a clean clone, the same run from which `doc/electrical.py` generated the datasheet's tables `doc/electrical.rst` and `doc/model_parameters.rst`. The worst column gives the worst value over every corner, condition and mismatch sample with its place. Rows marked open are listed in `signoff/pending`.
+Every extracted figure below comes from `signoff run signoff/livfold.toml` in CI's run of commit b2c9c30 on a clean clone, the same run from which `doc/electrical.py` generated the datasheet's tables `doc/electrical.rst` and `doc/model_parameters.rst`. The schematic column gives the worst value of the transient rows in `signoff sim --schematic` runs of the same netlist at tt, slow and fast. The worst column gives the worst value over every corner, condition and mismatch sample with its place. Rows marked open are listed in `signoff/pending`.
 
-| row | limit | extracted, tt | extracted, worst | status |
-|---|---|---|---|---|
-| quiescent current, no load, test off | at most 10 uA at tt | 5.24 uA | 5.24 uA (tt) | met |
-| quiescent current, slow at 85 C (stretch) | at most 6 uA | | 5.00 uA (slow 85) | met |
-| line drop at 2 mA, 1.8 V to 1.5 V input | at most 20 mV | 0.44 mV | 2.47 mV (fast) | met |
-| load regulation, 10 uA to 2 mA | at most 30 mV | 0.12 mV | 2.18 mV (fast) | met |
-| undershoot, 10 uA to 2 mA in 1 us | at most 150 mV | 216.6 mV | 223.6 mV (slow) | open |
-| supply rejection at 1 kHz, 2 mA | at least 35 dB | 48.8 dB | 39.7 dB (fast) | met |
-| supply rejection at 100 kHz, 2 mA (stretch) | at least 20 dB | -0.79 dB | -0.86 dB (fast) | missed |
-| phase margin at 10 uA and 2 mA | at least 45 deg | 61.5 deg | 60.6 deg (slow 10u) | met |
-| phase margin at no load (design figure) | at least 45 deg | 64.7 deg | 63.2 deg (slow) | met |
-| output error at 10 uA, 20 mismatch samples a corner | at most 3 % | 0.21 % | 2.59 % (fast sample 16) | met |
-| start-up settling to 2 %, 0 and 2 mA, -20 and 85 C | at most 20 us | 16.9 us | 55.0 us (slow 2m -20) | open |
-| bias branch 20 us after enable | at least 50 nA | 173.9 nA | 151.3 nA (slow 2m -20) | met |
-| settled output after start-up | 1.10 to 1.30 V | 1.209 V | 1.284 V (slow 2m -20) | met |
-| output peak after enable | at most 1.30 V | 1.236 V | 1.451 V (slow 2m -20) | open |
-| no-load ripple, 110 us, -20, 27 and 85 C | at most 10 mV | 0.06 mV | 1.89 mV (slow -20) | met |
-| load leg error, 10 uA | at most 25 % | 2.1 % | 10.7 % (slow) | met |
-| load leg error, 0.5 mA | at most 25 % | 2.0 % | 11.0 % (slow) | met |
-| load leg error, 1 mA | at most 25 % | 2.0 % | 11.1 % (slow) | met |
-| load leg error, 1.5 mA | at most 25 % | 2.0 % | 11.1 % (slow) | met |
-| release overshoot, 2 mA to 10 uA in 1 us | at most 150 mV | 173.4 mV | 174.8 mV (fast) | open |
-| release dip after the overshoot | at most 150 mV | 9.3 mV | 9.3 mV (tt) | met |
-| self-test pass, whole circuit at tt | pass | pass | | met |
-| self-test pass, every corner, 3 mismatch samples each | pass | pass | pass in all 9 | met |
-| self-test cycles, start to pass flag | at most 200 | 148 | 148 (tt sample 1) | met |
-| self-test with the bias held off | fail at leg 1 | fail at leg 1 | fail at leg 1 at every corner | met |
-| model undershoot against the transistors | within 20 % | 3.8 % | 3.8 % (tt) | met |
-| model's own undershoot | at most 150 mV | 208.3 mV | 220.1 mV (slow) | open |
-| sequencer testbench failures, around the models | 0 | 0 | | met |
-| unknown sequencer outputs after reset, Icarus | 0 | 0 | | met |
-| sequencer setup slack, ss_100C_1v40, 5 % derate | at least 0 ns | 496.2 ns | | met |
-| sequencer hold slack, ff_n40C_1v95, 5 % derate | at least 0 ns | 0.170 ns | | met |
-| sequencer routing violations | 0 | 0 | | met |
+| row | limit | extracted, tt | extracted, worst | schematic, worst | status |
+|---|---|---|---|---|---|
+| quiescent current, no load, test off | at most 10 uA at tt | 5.94 uA | 5.94 uA (tt) | | met |
+| quiescent current, slow at 85 C (stretch) | at most 6 uA | | 5.61 uA (slow 85) | | met |
+| line drop at 2 mA, 1.8 V to 1.5 V input | at most 20 mV | 0.54 mV | 1.02 mV (fast) | | met |
+| load regulation, 10 uA to 2 mA | at most 30 mV | 0.07 mV | 0.27 mV (fast) | | met |
+| undershoot, 10 uA to 2 mA in 1 us | at most 150 mV | 123.9 mV | 137.5 mV (fast) | 123.5 mV (fast) | met |
+| step recovery to 2 % after the load edge | at most 10 us | 11.9 us | 17.9 us (slow) | 7.8 us (fast) | open |
+| output through a 1.5 to 1.8 V line step and back, 2 mA | 1.10 to 1.30 V | 1.273 V | 1.129 V (fast) | 1.132 V (fast) | met |
+| supply rejection at 1 kHz, 2 mA | at least 35 dB | 54.5 dB | 50.3 dB (fast) | | met |
+| supply rejection at 100 kHz, 2 mA (stretch) | at least 20 dB | 10.2 dB | 9.6 dB (fast) | | missed |
+| phase margin at 10 uA and 2 mA | at least 45 deg | 60.1 deg | 58.2 deg (fast 10u) | | met |
+| phase margin at no load (design figure) | at least 45 deg | 53.4 deg | 50.8 deg (fast) | | met |
+| output error at 10 uA, 20 mismatch samples a corner | at most 3 % | 1.48 % | 3.14 % (slow sample 10) | 2.0 % (slow) | open |
+| start-up settling to 2 %, 0 and 2 mA, -20 and 85 C | at most 20 us | 23.1 us | 34.6 us (slow 0 -20) | 25.0 us (slow 0 -20) | open |
+| start-up settling with a 10 uA current load from enable | at most 20 us | 25.2 us | 37.8 us (slow -20) | 17.4 us (slow -20) | open |
+| bias branch 20 us after enable | at least 50 nA | 173.8 nA | 151.6 nA (slow 2m -20) | | met |
+| settled output after start-up | 1.10 to 1.30 V | 1.216 V | 1.197 V (fast 2m 85) | | met |
+| output peak after enable | at most 1.30 V | 1.325 V | 1.326 V (fast 0 -20) | 1.266 V (slow) | open |
+| output peak after enable with a 10 uA current load | at most 1.30 V | 1.321 V | 1.322 V (fast -20) | 1.260 V (slow) | open |
+| no-load ripple, 110 us, -20, 27 and 85 C | at most 10 mV | 0.02 mV | 0.02 mV (tt 27) | | met |
+| load leg error, 10 uA | at most 25 % | 1.6 % | 10.5 % (slow) | | met |
+| load leg error, 0.5 mA | at most 25 % | 1.6 % | 10.9 % (slow) | | met |
+| load leg error, 1 mA | at most 25 % | 1.6 % | 10.0 % (fast) | | met |
+| load leg error, 1.5 mA | at most 25 % | 1.6 % | 10.9 % (slow) | | met |
+| release overshoot, 2 mA to 10 uA in 1 us | at most 150 mV | 145.1 mV | 154.5 mV (fast) | 128.0 mV (fast) | open |
+| release dip after the overshoot | at most 150 mV | 181.9 mV | 181.9 mV (tt) | 109.6 mV (tt) | open |
+| self-test pass, whole circuit at tt | pass | pass | | | met |
+| self-test pass, every corner, 3 mismatch samples each | pass | pass | pass in all 9 | | met |
+| self-test cycles, start to pass flag | at most 200 | 148 | 148 | | met |
+| self-test with the bias held off | fail at leg 1 | fail at leg 1 | fail at leg 1 at every corner | | met |
+| model undershoot against the transistors | within 20 % | 6.2 % | 7.2 % (fast) | | met |
+| model's own undershoot | at most 150 mV | 116.3 mV | 127.6 mV (fast) | | met |
+| sequencer testbench failures, around the models | 0 | 0 | | | met |
+| unknown sequencer outputs after reset, Icarus | 0 | 0 | | | met |
+| sequencer setup slack, ss_100C_1v40, 5 % derate | at least 0 ns | 496.2 ns | | | met |
+| sequencer hold slack, ff_n40C_1v95, 5 % derate | at least 0 ns | 0.170 ns | | | met |
+| sequencer routing violations | 0 | 0 | | | met |
 
 The model's parameters at each corner are in the datasheet. The same run plants three faults, each caught: the bias without its start-up branch (`startup_bias`), the output capacitor at half its array (`model_agreement`) and the sequencer keeping the last failing leg in its status (`logic_bench`). `signoff run signoff/ldo_core.toml` plants the fourth, in the layout (see below).
 
-The crossings of process, supply, temperature and passives beyond the three corners are recorded in `doc/crossings.rst`, and 100 mismatch samples of the output error at each corner in `doc/mismatch.rst`. Both are schematic runs made by `make crossings` and `make mismatch`. `doc/selftest_record.rst` holds the self-test at every start phase, leg fault and comparator delay, run on the real-number models by `make selftest-record`.
+The crossings of process, supply, temperature and passives beyond the three corners are recorded in `doc/crossings.rst`, and 100 mismatch samples of the output error at each corner in `doc/mismatch.rst`. Both are schematic runs made by `make crossings` and `make mismatch` on the first core, and they have not been rerun on the second core yet. The datasheet's curves (`make plots`) also still show the first core. `doc/selftest_record.rst` holds the self-test at every start phase, leg fault and comparator delay, run on the real-number models by `make selftest-record`.
 
 ## Layout
 
@@ -123,7 +127,7 @@ You need the tools below on PATH, the sky130A kit under `$PDK_ROOT` and OpenROAD
 | `make selftest-record` | runs the self-test on the real-number models at every start phase, fault and comparator delay, and writes `doc/selftest_record.rst` (outside CI) |
 | `make plots` | reruns the benches behind the datasheet's curves and draws them into `doc/` (outside CI) |
 
-`make check` is the test command, and CI (`.ci/run`) runs exactly it, then prints `signoff/pending`. On a clean clone with 8 cores and an empty HOME it took 26 minutes (1574 s) for commit 6cee862.
+`make check` is the test command, and CI (`.ci/run`) runs exactly it, then prints `signoff/pending`. On a clean clone with 8 cores and an empty HOME it took 27 minutes for commit b2c9c30.
 
 ## Tools
 
