@@ -27,8 +27,8 @@ xpt_tail tail ib vin vin sky130_fd_pr__pfet_01v8 w=12 l=2 nf=6 ad=1.74 as=1.74 p
 xp_ref da vref tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion at the whole tail
 xp_fb vctrl vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * loads of five w=1 l=4 units a side, the unit of the start-up detector
-xn_load_a da da vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=5 ad=0.73 as=0.73 pd=7 ps=7
-xn_load_b vctrl da vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=5 ad=0.73 as=0.73 pd=7 ps=7
+xn_load_a da da vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=5 ad=0.73 as=0.73 pd=7 ps=7 $ 0.3 uA a side in weak inversion, long for matching
+xn_load_b vctrl da vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=5 ad=0.73 as=0.73 pd=7 ps=7 $ matched to xn_load_a
 xc_ctrl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 16 pF, OTA integrator near a quarter of gm(MC)/Cc
 
 * start-up detector
@@ -58,7 +58,7 @@ xp_hold armed armedb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 
 xn_hold armed armedb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_holdb armedb armed vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_holdb armedb armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_clear armed turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_clear armed turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short and wide, so it overpowers the l=4 holding inverter
 
 * start-up sink
 * A second copy of the detector is a diode, so the start-up sink carries 12 times the amount by
@@ -66,25 +66,25 @@ xn_clear armed turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * charging current as vout ramps, and fades out over the last 100 mV with no comparator delay.
 xp_drive drive ib vin vin sky130_fd_pr__pfet_01v8 w=6 l=2 nf=3 ad=0.87 as=0.87 pd=8 ps=8 $ 0.3 uA
 xn_drive drive da vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=5 ad=0.73 as=0.73 pd=7 ps=7 $ fades out at balance, past the detector threshold
-xn_drive_diode drive drive vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_drive_diode drive drive vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the unit that xn_start copies twelve times
 xn_start fold drive vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=1.74 as=1.74 pd=14 ps=14 $ 12 times the lead
 
 * fold clamp
 * Holds the fold node below about 0.6 V when vout stands above its target, so that Cc keeps its
 * charge and the cascode answers at once when vout comes back.
-xn_clamp fold fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_clamp fold fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off at the fold node's 0.15 V, conducts near 0.6 V
 
 * vctrl preset
 * While the start-up sink runs, a replica of MC holds vctrl at vout less MC's own Vsg, so vctrl
 * cannot run ahead of vout and nothing winds up.
 xmc_preset preset vctrl vout vout sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=32 ad=46 as=46 pd=340 ps=340 $ eight times MC, so the slewing current of vctrl costs little Vsg
-xn_preset_sw preset armed vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_preset_sw preset armed vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries only the replica current
 * The preset sink has its own reference diode, fed only while the latch is set, so a latch
 * caught half way in an operating point cannot pull nref_d and every other sink down.
 xp_preset_src preset_s ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.1 uA
-xp_preset_sw gpreset armedb preset_s vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_preset_diode gpreset gpreset vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_preset_off gpreset armedb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_preset_sw gpreset armedb preset_s vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, passes 0.1 uA
+xn_preset_diode gpreset gpreset vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the l=8 unit that xn_preset_sink copies twenty times
+xn_preset_off gpreset armedb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, only holds gpreset low
 xn_preset_sink vctrl gpreset vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=20 ad=2.9 as=2.9 pd=23 ps=23 $ 2 uA, the replica near eight times MC at the crossing
 
 * pass gate source
@@ -98,7 +98,7 @@ xp_rise_bias rise ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 xn_rise rise rise vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long and wide, so mismatch cannot eat the keeper margin
 xn_lift lift rise vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=1.16 pd=10 ps=10 $ 0.2 uA at rest
 xp_keep lift ib vin vin sky130_fd_pr__pfet_01v8 w=6 l=2 nf=3 ad=0.87 as=0.87 pd=8 ps=8 $ 0.3 uA keeper
-xp_lift lift lift vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_lift lift lift vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the unit that xp_pullup copies eight times
 xp_pullup pg lift vin vin sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.3 as=2.3 pd=18 ps=18 $ eight times the excess
 
 * pass device

@@ -239,7 +239,7 @@ Only the regulator core ``ldo_core`` is drawn. It measures 255 by 103 um (26,326
 Known limits
 ------------
 
-These rows of the specification are not met on the extracted second core. The figures come from ``signoff run signoff/livfold.toml`` on the drawn core, and each row is listed in ``signoff/pending`` with its best figure. ``doc/failures.rst`` records the attempts. The schematic meets every one of them except the first.
+These rows of the specification are not met on the extracted second core. The figures come from ``signoff run signoff/livfold.toml`` on the drawn core, and each row is listed in ``signoff/pending`` with its best figure. ``doc/failures.rst`` records the attempts. The schematic meets every one of them except the first and the last.
 
 - At the slow corner and -20 C the output settles in about 35 us after enable, with and without load, against 20 us. Every other corner and temperature settles in 12 to 23 us.
 - The output peaks at up to 1.326 V after enable at -20 C, above the window's 1.30 V threshold, for about a microsecond.
