@@ -239,13 +239,13 @@ Only the regulator core ``ldo_core`` is drawn. It measures 255 by 103 um (26,326
 Known limits
 ------------
 
-These rows of the specification are not met on the extracted second core. The figures come from ``signoff run signoff/livfold.toml`` on the drawn core, and each row is listed in ``signoff/pending`` with its best figure. ``doc/failures.rst`` records the attempts. The schematic meets every one of them except the first and the last.
+These rows of the specification are not met on the extracted second core. The figures come from ``signoff run signoff/livfold.toml`` on the drawn core in CI's run of commit b2c9c30, and each row is listed in ``signoff/pending`` with its best figure. ``doc/failures.rst`` records the attempts. The schematic meets every one of them except the first and the last.
 
 - At the slow corner and -20 C the output settles in about 35 us after enable, with and without load, against 20 us. Every other corner and temperature settles in 12 to 23 us.
-- The output peaks at up to 1.326 V after enable at -20 C, above the window's 1.30 V threshold, for about a microsecond.
+- The output peaks at up to 1.326 V after enable at -20 C, above the window's 1.30 V threshold.
 - After a 10 uA to 2 mA step the output takes 8.9 to 17.9 us to return within 2 % of its final value, against 10 us, and after a release it dips up to 182 mV below its final value. The release overshoot is 142 to 154 mV against 150 mV.
 - One of 20 mismatch samples at the slow corner reads 3.14 % of output error against 3 %.
-- Do not re-enable the regulator within a few microseconds of a disable. A hand run at the slow corner and -20 C with en low for 3 us peaked at 1.318 V and settled 59.5 us after the re-enable.
+- Do not re-enable the regulator within a few microseconds of a disable. A hand run of the schematic at the slow corner and -20 C with en low for 3 us peaked at 1.318 V and settled 59.5 us after the re-enable.
 - The supply rejection at 100 kHz is about 10 dB, against the stretch goal of 20 dB.
 
 The sequencer's routed layout is timed at the slow and fast corners with a 5 % derate, and its flow's own ``make lvs`` is not run, because the kit's deck cannot read a resistor of the cells' CDL. The sequencer's layout is therefore checked for routing and timing only.
