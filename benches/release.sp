@@ -21,7 +21,7 @@ iload vout 0 pwl(0 0 30u 0 31u 10u 40u 2m 150u 2m 151u 10u)
 
 .control
 save v(vout)
-tran 5n 350u
+tran 10n 350u
 meas tran vout_final avg v(vout) from=330u to=350u
 meas tran vout_peak max v(vout) from=150u to=350u
 let near_peak = vout_peak - 1e-4

@@ -59,7 +59,7 @@ catb atb 0 2p
 .control
 save v(start) v(done) v(pass)
 + v(status0) v(status1) v(status2) v(status3)
-tran 10n 200u
+tran 50n 200u
 let half = vdd/2
 
 * Time the run to done, which rises on the same edge as pass and also on a fail

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Output settling after an enable or load edge"""
+"""Output settling after an enable, load or supply edge"""
 
 import argparse
 import math
@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 BAND = 0.02
+SUPPLY_SHARE = 0.99
 
 
 def read_columns(path):
@@ -31,15 +32,42 @@ def read_columns(path):
     return times, [row[1] for row in rows], [row[3] for row in rows]
 
 
+def rising_crossings(times, values, level):
+    """Interpolated times at which values rise through level."""
+    crossings = []
+    for index in range(1, len(times)):
+        if values[index] >= level > values[index - 1]:
+            share = (level - values[index - 1]) / (values[index] - values[index - 1])
+            crossings.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return crossings
+
+
 def rising_edge(times, values):
     level = 0.5 * values[-1]
     if values[0] >= level or values[-1] <= 0:
         raise ValueError("enable never rises")
-    for index in range(1, len(times)):
-        if values[index] >= level > values[index - 1]:
-            share = (level - values[index - 1]) / (values[index] - values[index - 1])
-            return times[index - 1] + share * (times[index] - times[index - 1])
-    raise ValueError("enable never rises")
+    crossings = rising_crossings(times, values, level)
+    if not crossings:
+        raise ValueError("enable never rises")
+    return crossings[0]
+
+
+def last_rising_edge(times, values):
+    """Time of the last rise of enable, which must follow an earlier rise and fall."""
+    if values[-1] <= 0:
+        raise ValueError("enable ends low")
+    crossings = rising_crossings(times, values, 0.5 * values[-1])
+    if len(crossings) < 2:
+        raise ValueError("enable never rises again after a disable")
+    return crossings[-1]
+
+
+def supply_ramp_end(times, supply):
+    """First time the supply reaches 99 % of its final value."""
+    level = SUPPLY_SHARE * supply[-1]
+    if supply[-1] <= 0 or supply[0] >= level:
+        raise ValueError("the supply never ramps")
+    return rising_crossings(times, supply, level)[0]
 
 
 def load_edge_end(times, load):
@@ -78,6 +106,8 @@ def settling_time(times, vout, start):
 EDGES = {
     "enable": (rising_edge, "startup.dat", "settle_us"),
     "load": (load_edge_end, "step.dat", "recovery_us"),
+    "supply": (supply_ramp_end, "powerup.dat", "settle_us"),
+    "reenable": (last_rising_edge, "reenable.dat", "settle_us"),
 }
 
 
@@ -85,7 +115,8 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Time for vout to stay within 2% of its last sample.")
     parser.add_argument("path", nargs="?", help="wrdata file of time, vout, time and the edge signal")
     parser.add_argument("--after", choices=sorted(EDGES), default="enable",
-                        help="rising enable, or the end of the last load edge")
+                        help="rising enable, the end of the last load edge, the end of the supply ramp, "
+                             "or the last rising enable after a disable")
     args = parser.parse_args(argv[1:])
     find_edge, file_name, figure = EDGES[args.after]
     path = args.path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), file_name)

@@ -21,7 +21,7 @@ iload vout 0 pwl(0 0 30u 0 31u 10u 150u 10u 151u 2m)
 
 .control
 save v(vout) @iload[current]
-tran 5n 200u
+tran 10n 200u
 wrdata step.dat v(vout) @iload[current]
 meas tran vout_light avg v(vout) from=130u to=150u
 meas tran vout_min min v(vout) from=150u to=200u

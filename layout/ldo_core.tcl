@@ -19,12 +19,25 @@ set bias_mirrors {
     {xnb_cas nfet 0.42 8 1 vcas vcas vss}
 }
 
+set reference_boosts {
+    {xp_nref_boost pfet 12 2 6 nref_boost ib vin}
+    {xp_nref_boost_sw pfet 1 0.15 1 nref_d armedb nref_boost}
+    {xn_nref_boost_sw nfet 1 0.15 1 nref_d armed nref_boost_d}
+    {xn_nref_boost nfet 6 8 6 nref_boost_d nref_d vss}
+    {xp_cas_boost pfet 4 2 2 cas_boost ib vin}
+    {xp_cas_boost_sw pfet 1 0.15 1 vcas armedb cas_boost}
+    {xn_cas_boost_sw nfet 1 0.15 1 vcas armed cas_boost_d}
+    {xn_cas_boost nfet 0.42 8 1 cas_boost_d vcas vss}
+    {xp_da_boost pfet 2 2 1 da_boost ib vin}
+    {xp_da_boost_sw pfet 1 0.15 1 da armedb da_boost}
+}
+
 set ota_tail {
     {xpt_tail pfet 12 2 6 tail ib vin}
 }
 
 set startup_detector {
-    {xp_detect pfet 6 2 3 detect ib vin}
+    {xp_detect pfet 8 2 4 detect ib vin}
     {xn_detect nfet 6 4 6 detect da vss}
     {xp_turn pfet 2 2 1 turn ib vin}
     {xn_turn nfet 1 1 1 turn detect vss}
@@ -36,7 +49,7 @@ set output_floor {
 
 set fold_sink {
     {xnf nfet 16 8 16 fold nref_d vss}
-    {xn_cas nfet 20 0.5 2 pg vcas fold}
+    {xn_cas nfet 20 0.5 4 pg vcas fold}
 }
 
 set startup_latch {
@@ -44,11 +57,33 @@ set startup_latch {
     {xn_hold nfet 0.42 4 1 armed armedb vss}
     {xp_holdb pfet 0.42 1 1 armedb armed vin}
     {xn_holdb nfet 0.42 1 1 armedb armed vss}
-    {xn_clear nfet 1 0.15 1 armed turn vss}
+    {xn_clear nfet 1 0.15 1 armed turn clear}
+    {xn_clear_gate nfet 1 0.15 1 clear vout vss}
+}
+
+set power_on_set {
+    {xp_power pfet 0.42 8 1 por ib vin}
+    {xn_power_sense nfet 1 1 1 por vout vss}
+    {xn_power nfet 1 0.15 1 armedb por vss}
+}
+
+set starvation_sink {
+    {xn_sense nfet 20 1 4 sense sense vss}
+    {xp_filter_bias pfet 1 8 1 filter_bias ib vin}
+    {xn_filter_bias nfet 2 1 1 filter_bias filter_bias sense}
+    {xn_filter nfet 0.42 4 1 sense filter_bias held}
+    {xs_held nfet 0.42 0.15 1 held armed vss}
+    {xn_held nfet 9 1 2 held_mirror held vss}
+    {xp_held pfet 8 4 2 held_mirror held_mirror vin}
+    {xp_held_copy pfet 8 4 2 shortfall held_mirror vin}
+    {xn_present nfet 16 1 4 shortfall sense vss}
+    {xn_shortfall nfet 0.42 0.15 1 shortfall shortfall vss}
+    {xn_starve nfet 8 0.15 2 fold shortfall vss}
+    {xn_block nfet 4 0.15 2 rise shortfall vss}
 }
 
 set startup_sink {
-    {xp_drive pfet 6 2 3 drive ib vin}
+    {xp_drive pfet 8 2 4 drive ib vin}
     {xn_drive nfet 5 4 5 drive da vss}
     {xn_drive_diode nfet 1 1 1 drive drive vss}
     {xn_start nfet 12 1 3 fold drive vss}
@@ -58,13 +93,18 @@ set fold_clamp {
     {xn_clamp nfet 1 2 1 fold fold vss}
 }
 
+set rise_lockout {
+    {xn_lock nfet 1 0.15 1 lock armed vss}
+    {xp_lock pfet 0.42 8 1 lock ib vin}
+}
+
 set vctrl_preset {
     {xn_preset_sw nfet 1 0.15 1 preset armed vctrl}
-    {xp_preset_src pfet 2 2 1 preset_s ib vin}
+    {xp_preset_src pfet 6 2 3 preset_s ib vin}
     {xp_preset_sw pfet 1 0.15 1 gpreset armedb preset_s}
-    {xn_preset_diode nfet 1 8 1 gpreset gpreset vss}
+    {xn_preset_diode nfet 3 8 3 gpreset gpreset vss}
     {xn_preset_off nfet 1 0.15 1 gpreset armedb vss}
-    {xn_preset_sink nfet 20 8 20 vctrl gpreset vss}
+    {xn_preset_sink nfet 14 8 14 vctrl gpreset vss}
 }
 
 set pass_gate_source {
@@ -75,16 +115,16 @@ set rise_pullup {
     {xp_rise_bias pfet 2 2 1 rise ib vin}
     {xn_rise nfet 4 4 1 rise rise vss}
     {xn_lift nfet 8 4 2 lift rise vss}
-    {xp_keep pfet 6 2 3 lift ib vin}
+    {xp_keep pfet 8 2 4 lift ib vin}
     {xp_lift pfet 2 1 1 lift lift vin}
-    {xp_pullup pfet 16 1 8 pg lift vin}
+    {xp_pullup pfet 8 1 4 pg lift vin}
 }
 
 set disable_switches {
     {xs_vbp pfet 1 0.15 1 ib en_on vin}
     {xs_pg pfet 4 0.15 1 pg en_on vin}
     {xs_lift pfet 1 0.15 1 lift en_on vin}
-    {xs_lift_start pfet 1 0.15 1 lift armedb vin}
+    {xs_lift_start pfet 1 0.15 1 lift lock vin}
     {xs_detect pfet 1 0.15 1 detect en_on vin}
     {xs_armed pfet 1 0.15 1 armed en_on vin}
     {xs_drive_run nfet 1 0.15 1 drive armedb vss}
@@ -108,6 +148,7 @@ set ota_loads_unit {nfet 5 4 5 vss vss}
 # Each group is name w fingers drain. The unit gives model l, gate, source and body.
 set control_array {
     {xmc 40 4 fold}
+    {xmc_sense 20 2 sense}
     {xmc_preset 320 32 preset}
 }
 set control_unit {pfet 0.5 vctrl vout vout}
@@ -127,27 +168,39 @@ set capacitors {
     {xc_comp vout fold 70 70 5 2 0}
     {xc_kick enb ib 22 22 1 1 1}
     {xc_cas vcas vss 16 16 1 1 1}
-    {xc_rise vout rise 31 31 2 2 1}
+    {xc_rise vout rise 44 44 2 2 1}
     {xc_miller vout pass 35 35 2 2 1}
+    {xc_held held vss 31 31 2 2 1}
+    {xc_lock lock vss 5 5 1 1 1}
 }
 
 # Floorplan, rows from the bottom, each a list of segments from the left
 # A segment is its body net and its items in order, and xmp/1 and xmp/2 are the pass strips. Rows end
 # flush right, so the fast nodes (fold, pg, pass, rise and lift) sit at the right ends, next to their spines.
 set floorplan {
-    {{vss xn_detect xn_turn xn_clear xn_hold xn_holdb xinv_n xbuf_n xn_drive xn_drive_diode xs_drive xs_drive_run
-        xnf xn_start xn_clamp}}
-    {{vss xnb_cas xs_cas xn_floor xs_nref xnb_diode xn_preset_sw} {vout control_array}}
+    {{vss xn_detect xn_turn xn_clear xn_clear_gate xn_hold xn_holdb xinv_n xbuf_n xn_drive xn_drive_diode xs_drive
+        xs_drive_run xnf xn_start xn_clamp}}
+    {{vss xnb_cas xs_cas xn_floor xs_nref xnb_diode} {vout control_array}}
     {{vin xpb_diode xs_vbp xpb_nref xpb_cas xp_turn xp_detect xs_detect xp_drive xp_hold xp_holdb xs_armed
-        xinv_p xbuf_p} {vss xs_rise xn_rise xn_lift} {vin xp_rise_bias xs_lift_start xs_lift xp_keep xp_lift}}
-    {{vin xmp/1 rgate xp_pullup} {vss xn_cas} {vin xs_pg xp_pgsrc}}
+        xinv_p xbuf_p}}
+    {{vin xmp/1 rgate xp_rise_bias xs_lift xs_lift_start xp_keep xp_lift xp_pullup}
+        {vss xn_lift xn_rise xs_rise xn_block xn_shortfall xn_present xn_filter_bias xn_filter xs_held xn_held}
+        {vin xp_held_copy xp_held xp_filter_bias} {vss xn_starve xn_cas} {vin xs_pg xp_pgsrc}}
     {{vss ota_loads} {vin xpt_tail} {tail ota_pair} {vin xmp/2}}
-    {{vss xn_preset_sink xs_ctrl xs_preset xn_preset_off xn_preset_diode} {vin xp_preset_sw xp_preset_src}}
+    {{vss xn_preset_sink xs_ctrl xs_preset xn_preset_off xn_preset_diode xn_preset_sw}
+        {vin xp_preset_sw xp_preset_src}}
+    {{vss xn_sense xn_nref_boost xn_nref_boost_sw xn_cas_boost xn_cas_boost_sw xn_power_sense xn_power xn_lock}
+        {vin xp_nref_boost xp_nref_boost_sw xp_cas_boost xp_cas_boost_sw xp_da_boost xp_da_boost_sw xp_power xp_lock}}
 }
 
 set ports {vin vout vref vfb ib en vss}
 set wide_nets {vin vout vss}
 set fast_nets {fold pg pass rise lift}
+
+# Nets whose lower and upper tracks are joined inside their row, in the gap between two segments, so
+# that they need no spine. The pull-up's mirror gate and the starvation level are slow to recharge
+# through sub-microampere currents, so every femtofarad of wire on them delays the pull-up.
+set local_nets {lift shortfall}
 
 # Output folder
 set outdir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -442,9 +495,9 @@ proc item_height {item} {
 
 # Collect every item by the name the floorplan uses
 set pool [dict create]
-foreach group [list $enable_inverter $bias_mirrors $ota_tail $startup_detector $output_floor $fold_sink \
-        $startup_latch $startup_sink $fold_clamp $vctrl_preset $pass_gate_source \
-        $rise_pullup $disable_switches] {
+foreach group [list $enable_inverter $bias_mirrors $reference_boosts $ota_tail $startup_detector $output_floor \
+        $fold_sink $startup_latch $power_on_set $starvation_sink $startup_sink $fold_clamp $rise_lockout \
+        $vctrl_preset $pass_gate_source $rise_pullup $disable_switches] {
     foreach device $group {
         dict set pool [lindex $device 0] [device_item $device]
     }
@@ -475,6 +528,7 @@ foreach name [dict keys $pool] {
 load ldo_core -silent
 
 set tracks {}
+set linked [dict create]
 set base 0.0
 set well_top -10.0
 foreach row $floorplan {
@@ -544,6 +598,7 @@ foreach row $floorplan {
     set x [max 0.0 [- $row_width $span]]
     set row_left $x
     set extents [dict create]
+    set gaps {}
     foreach segment $segments {
         lassign $segment body items
         set left $x
@@ -668,6 +723,28 @@ foreach row $floorplan {
         rect via1 [+ $left 0.2] [- $tap 0.13] [- $right 0.2] [+ $tap 0.13]
         lappend tracks [list $body $tap [+ $left 0.1] $right 0.2]
         set x [+ $right 2.4]
+        lappend gaps [+ $right 1.2]
+    }
+    set gaps [lrange $gaps 0 end-1]
+
+    # Join local nets in the segment gap nearest their devices
+    foreach net $local_nets {
+        if {![dict exists $extents lower,$net] || ![dict exists $extents upper,$net]} continue
+        set xs [concat [dict get $extents lower,$net] [dict get $extents upper,$net]]
+        set centre [expr {[+ {*}$xs] / double([llength $xs])}]
+        set link ""
+        foreach gap $gaps {
+            if {$link eq "" || abs($gap - $centre) < abs($link - $centre)} {set link $gap}
+        }
+        if {$link eq ""} {error "$net has no segment gap in its row"}
+        set y1 [dict get $level lower,$net]
+        set y2 [dict get $level upper,$net]
+        rect m1 [- $link 0.13] [- $y1 0.18] [+ $link 0.13] [+ $y2 0.18]
+        via1_at $link $y1
+        via1_at $link $y2
+        dict lappend extents lower,$net $link
+        dict lappend extents upper,$net $link
+        dict lappend linked $net $base
     }
 
     # Row tracks, kept for the spines
@@ -769,8 +846,14 @@ set spans [dict create]
 foreach track $tracks {dict lappend spans [lindex $track 0] [lindex $track 1]}
 foreach bus $buses {dict lappend spans [lindex $bus 0] [lindex $bus 1]}
 foreach strap $chosen {dict lappend spans [lindex $strap 0] [lindex $strap 1]}
+foreach net $local_nets {
+    if {![dict exists $linked $net] || [llength [dict get $linked $net]] != 1} {
+        error "$net must be joined in exactly one row"
+    }
+}
 set spine_nets {}
 dict for {net ys} $spans {
+    if {$net in $local_nets} continue
     if {[llength $ys] > 1 || $net in $ports} {lappend spine_nets $net}
 }
 

@@ -205,3 +205,131 @@ def test_bad_recovery_input_fails(name):
     done = measured(CASES / name, "--after", "load")
     assert done.returncode != 0
     assert "recovery_us" not in done.stdout
+
+
+# Settling after the end of a supply ramp
+
+def supply_ramp(ramp, final=1.5):
+    return lambda time: final * min(time / ramp, 1.0)
+
+
+def powerup_run(path, shape, ramp=20e-6, stop=80e-6):
+    return measured(write_run(path, shape, stop=stop, edge=supply_ramp(ramp)), "--after", "supply")
+
+
+def test_powerup_known_answer(tmp_path):
+    print("powerup: 20 us ramp, output rising at 25 us with tau 2 us")
+    done = powerup_run(tmp_path / "powerup.dat", exponential(2e-6, start=25e-6))
+    assert done.returncode == 0
+    # the supply first reaches 99 % at 19.8 us
+    assert figure(done) == pytest.approx(25.0 - 19.8 + 2.0 * math.log(50), abs=0.02)
+
+
+def test_powerup_counts_from_the_end_of_a_long_ramp(tmp_path):
+    print("powerup: 100 us ramp, output rising at 105 us")
+    done = powerup_run(tmp_path / "long.dat", exponential(2e-6, start=105e-6), ramp=100e-6, stop=160e-6)
+    assert figure(done) == pytest.approx(105.0 - 99.0 + 2.0 * math.log(50), abs=0.02)
+
+
+def test_slower_powerup_is_longer_not_halved(tmp_path):
+    print("powerup: tau 4 us settles twice as late after the ramp")
+    fast = figure(powerup_run(tmp_path / "fast.dat", exponential(2e-6, start=19.8e-6)))
+    slow = figure(powerup_run(tmp_path / "slow.dat", exponential(4e-6, start=19.8e-6)))
+    assert slow == pytest.approx(2 * fast, rel=0.01)
+
+
+def test_output_settled_during_the_ramp_reads_zero(tmp_path):
+    print("powerup: output settled before the supply ramp ends")
+    done = powerup_run(tmp_path / "early.dat", exponential(1e-6, start=2e-6))
+    assert figure(done) == 0.0
+
+
+def test_supply_that_never_ramps_fails(tmp_path):
+    print("powerup: a supply present from time 0 must fail")
+    path = write_run(tmp_path / "flat.dat", exponential(2e-6), edge=lambda time: 1.5)
+    done = measured(path, "--after", "supply")
+    assert done.returncode != 0
+    assert "settle_us" not in done.stdout
+
+
+def test_supply_that_ramps_down_fails(tmp_path):
+    print("powerup: a supply falling to 0 V must fail")
+    path = write_run(tmp_path / "down.dat", exponential(2e-6), edge=lambda time: max(1.5 - time / 20e-6, 0.0))
+    assert measured(path, "--after", "supply").returncode != 0
+
+
+def test_garbled_powerup_fails(tmp_path):
+    print("powerup: a garbled row and a missing file must fail")
+    path = write_run(tmp_path / "bad.dat", exponential(2e-6, start=25e-6), edge=supply_ramp(20e-6))
+    path.write_text(path.read_text().replace("\n", "\n3.0e-5 1.2 3.0e-5\n", 1))
+    done = measured(path, "--after", "supply")
+    assert done.returncode != 0
+    assert "settle_us" not in done.stdout
+    assert measured(tmp_path / "absent.dat", "--after", "supply").returncode != 0
+
+
+# Settling after a re-enable
+
+def reenable(low=(40e-6, 43e-6), enable_at=2e-6):
+    return lambda time: 1.8 if enable_at <= time < low[0] or time >= low[1] else 0.0
+
+
+def restart(tau, drop=0.3, low=(40e-6, 43e-6), level=1.2):
+    """Settled output, a sag while disabled, then a first-order return after the re-enable."""
+    def shape(time):
+        if time < low[0]:
+            return level
+        if time < low[1]:
+            return level - drop * (time - low[0]) / (low[1] - low[0])
+        return level - drop * math.exp(-(time - low[1]) / tau)
+    return shape
+
+
+def reenable_run(path, shape, edge=None):
+    return measured(write_run(path, shape, stop=90e-6, edge=edge or reenable()), "--after", "reenable")
+
+
+def test_reenable_known_answer(tmp_path):
+    print("reenable: 300 mV sag, tau 2 us, from the re-enable at 43 us")
+    done = reenable_run(tmp_path / "reenable.dat", restart(2e-6))
+    assert done.returncode == 0
+    # back within 2 % of 1.2 V after tau * ln(0.3 / 0.024)
+    assert figure(done) == pytest.approx(2.0 * math.log(0.3 / 0.024), abs=0.02)
+
+
+def test_slower_reenable_is_longer_not_halved(tmp_path):
+    print("reenable: tau 4 us settles twice as late")
+    fast = figure(reenable_run(tmp_path / "fast.dat", restart(2e-6)))
+    slow = figure(reenable_run(tmp_path / "slow.dat", restart(4e-6)))
+    assert slow == pytest.approx(2 * fast, rel=0.01)
+
+
+def test_reenable_counts_from_the_last_rise(tmp_path):
+    print("reenable: low from 30 to 50 us, timed from 50 us")
+    low = (30e-6, 50e-6)
+    done = reenable_run(tmp_path / "late.dat", restart(2e-6, low=low), edge=reenable(low=low))
+    assert figure(done) == pytest.approx(2.0 * math.log(0.3 / 0.024), abs=0.02)
+
+
+def test_enable_without_a_disable_fails(tmp_path):
+    print("reenable: a single rise of enable must fail")
+    path = write_run(tmp_path / "once.dat", exponential(2e-6))
+    done = measured(path, "--after", "reenable")
+    assert done.returncode != 0
+    assert "settle_us" not in done.stdout
+
+
+def test_enable_that_ends_low_fails(tmp_path):
+    print("reenable: enable left low at the end must fail")
+    edge = reenable(low=(40e-6, 1.0))
+    assert reenable_run(tmp_path / "low.dat", restart(2e-6), edge=edge).returncode != 0
+
+
+def test_garbled_reenable_fails(tmp_path):
+    print("reenable: a garbled row and a missing file must fail")
+    path = write_run(tmp_path / "bad.dat", restart(2e-6), stop=90e-6, edge=reenable())
+    path.write_text(path.read_text() + "9.1e-5 1.2 9.1e-5 high\n")
+    done = measured(path, "--after", "reenable")
+    assert done.returncode != 0
+    assert "settle_us" not in done.stdout
+    assert measured(tmp_path / "absent.dat", "--after", "reenable").returncode != 0
