@@ -24,6 +24,12 @@ iload vout 0 {iload}
 vprobe xdut.xcore.pg xdut.xcore.pass dc 0 ac 1
 iprobe 0 xdut.xcore.pg dc 0 ac 0
 
+* latch held cleared
+* The operating point also has a solution with the start-up latch set and vout held about 30 mV low
+* at the detector's threshold, which a .nodeset does not steer away from. A transient always clears
+* the latch, so it is held at its cleared level here. The source carries at most 49 nA of leakage.
+vlatch xdut.xcore.armed 0 0
+
 .control
 * open the strap so that the series probe carries the whole pass-gate current
 * The strap is the only res_generic_m1 in the design, and the extracted core renumbers it, so its

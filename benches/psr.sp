@@ -19,6 +19,12 @@ xdut vin vout vref en test_on 0 0 0 0 atb under over 0 livfold
 catb atb 0 1p
 iload vout 0 2m
 
+* latch held cleared
+* The operating point also has a solution with the start-up latch set and vout held about 30 mV low
+* at the detector's threshold, which a .nodeset does not steer away from. A transient always clears
+* the latch, so it is held at its cleared level here. The source carries at most 49 nA of leakage.
+vlatch xdut.xcore.armed 0 0
+
 .control
 op
 let vout_op_v = v(vout)

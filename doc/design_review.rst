@@ -237,3 +237,91 @@ Before the core was drawn, its netlist was given, with the specification and the
      - low
      - The ``noload`` bench lists ``ripple_mv`` in ``as_printed``.
      - ``noload`` at -20, 27 and 85 C (``noload_ripple``).
+
+Review of the second core's extracted waveforms
+-----------------------------------------------
+
+The landed second core was reviewed by rerunning its decks in their sign-off run folders with internal nodes saved, on the extracted core unless a case says schematic, and by benches run beside CI. The third core answers each case. Its schematic figures come from ``signoff sim --schematic`` runs recorded in ``doc/failures.rst`` (section Third core), and its extracted figures from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - After the 10 uA to 2 mA step at the slow corner, vout stays 70 to 80 mV low and climbs at 10 to 15 mV/us, since Cc dVout/dt is bounded by MC's rest current. vctrl winds up 44 mV and sets a 17.9 us recovery.
+     - high
+     - A starvation sink on the fold node adds up to about 1.3 uA while MC is below about half its rest, judged against a slow copy of MC's own current. The schematic recovers in 0.3 to 0.44 us.
+     - ``step`` at every corner (``step_recovery``), ``release`` (``release_dip``).
+   * - The rise pull-up lifts the pass gate to within 20 mV of vin in the tt release, vout falls to 1.03 V, and the pull-up fires again on the recovery ramp. The 3.14 % ``dc`` sample is the same path at DC.
+     - high
+     - The starvation signal holds the rise sense down while MC is starved, the sense is 4 pF against a 0.4 uA keeper with a four-times pull-up, and the pull-up's mirror node stays inside its own row.
+     - ``release`` at every corner (``release_overshoot``, ``release_dip``), ``dc`` with 20 samples a corner (``output_accuracy``).
+   * - At the slow corner and -20 C ib reaches its level only at 16 us and nref_d rises from 12 to 25 us, so vout starts at 18 us.
+     - high
+     - nref_d and vcas take extra mirror units from ib with matching diodes while the latch is set, which brings them up by 6 and 7.5 us on the schematic. ib itself still follows its kick and 0.1 uA, which the extracted core makes slower. Not fixed on the extracted core.
+     - ``startup`` at -20 and 85 C (``startup_settling``, ``startup_current_settling``, pending).
+   * - At the fast corner and -20 C the start-up ramp ends at about 90 mV/us and the latch clears about 1 us late, at 1.31 V.
+     - medium
+     - One unit of current holds da near its working level while the latch is set, so the detector answers without its 0.4 us charging delay, and the rise lock-out lasts 1 us past the clear.
+     - ``startup`` (``startup_peak``, ``startup_current_peak``).
+   * - With en tied to vin the latch never sets, and vout either stays at 0.88 V 50 us after a 200 us ramp (slow) or peaks at 1.44 V (tt).
+     - high
+     - A weak copy of ib sets the latch while vout is below about 0.5 V, and the clear waits for vout above an NMOS threshold.
+     - ``powerup`` with 10 and 200 us ramps at -20 and 85 C (``powerup_settling``, ``powerup_peak``).
+   * - en low for 3 us and high again at the slow corner and -20 C settles 59.5 us after the re-enable.
+     - high
+     - The latch is set again by the disable, and the reference boosts and the power-on set act as at the first enable.
+     - ``reenable`` with no load and 2 mA at -20 and 85 C (``reenable_settling``, ``reenable_peak``).
+   * - ``release_dip`` and ``output_accuracy``, met by the first core, were missed by the second.
+     - high
+     - See the second case above.
+     - ``release`` and ``dc`` at every corner.
+   * - The same netlist reads far worse extracted than on the schematic.
+     - medium
+     - Adding one net's extracted capacitance at a time to the schematic showed that the lift node's 44 fF alone moves the tt release from 117 and 110 mV to 140 and 155 mV. lift and shortfall are joined inside their row with no spine, and the rise, pull-up and starvation devices share the pass gate's row.
+     - ``release`` on the extracted core, and the study in ``doc/failures.rst``.
+   * - CI took 38 min 12 s, with ``dc``, ``selftest``, ``release`` and ``step`` the longest shares.
+     - medium
+     - The self-test decks take 50 ns time steps (the same pass, cycles and leg voltages within 0.03 mV in a tt comparison), and ``step`` and ``release`` take 10 ns (undershoot within 0.1 mV at the slow corner). ``dc`` keeps its window, because a window at 55 to 75 us read up to 0.16 % higher in 20 slow samples.
+     - The CI time in the README.
+   * - ``doc/crossings.rst``, ``doc/mismatch.rst`` and the datasheet's curves show the first core.
+     - medium
+     - Not rerun. They still show the first core, as the README says.
+     - ``make crossings``, ``make mismatch``, ``make plots`` (outside CI, not run on the third core).
+
+Review of the recovery and power-up plan
+----------------------------------------
+
+The plan's subsection Recovery and power-up on the second core was reviewed by hand before the third core was built. Each finding is answered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A starvation sink cannot replace the start-up sink, because the preset holds MC at 45 to 64 % of its rest while the latch is set and a short disable leaves vctrl grounded.
+     - high
+     - The start-up sink stays, and the starvation sink's held copy is discharged while the latch is set, so it acts only after the clear.
+     - ``startup`` and ``reenable`` at -20 and 85 C.
+   * - A rise pull-up that senses MC's excess answers a release too late.
+     - high
+     - The rate sense stays, and the starvation signal only blocks it while MC is starved.
+     - ``release`` at every corner.
+   * - The OTA as budgeted cannot track a soft start.
+     - high
+     - No soft start is used.
+     - ``startup``.
+   * - A soft start moves the reference that the detector reads.
+     - high
+     - No soft start is used, and the detector reads the true vref.
+     - ``startup``, ``powerup``.
+   * - A starvation sink with a fixed threshold conducts at rest under mismatch.
+     - medium
+     - The threshold follows the slow held copy, at 0.45 of it against 0.8 of the present current. In 10 mismatch samples at the slow corner and 2 mA the shortfall node sat at 17 to 34 mV and the no-load margin read 52.1 to 65.4 degrees (schematic).
+     - ``loop`` at every corner, and the 10-sample ``loop`` run at the slow corner in ``doc/failures.rst``.

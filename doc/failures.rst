@@ -179,6 +179,43 @@ Faults met on the way to candidate 4
    * A pull-up at twelve times the rise excess raised the release at the fast corner from 151.5 to 156.0 mV, as it also deepened the dip. A 2 pF rise sense at eight times gives 128.1 mV.
    * With the OTA loads grouped into one instance a side, the loop bench's operating point at the fast corner came out at vout = -0.31 V. The latch sat half way, and the two switches that fed the preset sink's gate from nref_d shorted nref_d to ground, so every sink was off. A ``.nodeset`` of the latch did not move the operating point. Switching the preset sink at its drain cured it but left the sink without headroom at vctrl near 0.1 V, and start-up settling rose to 24 to 43 us at every corner. The preset sink now has its own reference diode, fed only while the latch is set.
 
+Third core
+----------
+
+The second core answered a dip through Cc on the fold node, but its recovery stayed class A. With the pass gate still, the fold node's balance gives Cc dVout/dt = I(xnf) - I(xp_pgsrc) - I(xmc), which is at most MC's rest current, about 0.28 uA into 10 pF at the slow corner. Each candidate below was judged on the schematic with ``signoff sim signoff/livfold.toml BENCH --corner C --schematic``, one bench at one corner, against the second core's figures on the same runs (slow step 102.6 mV and 3.13 us, tt release 117.2 and 109.6 mV, slow -20 C start-up 25.0 us, loop 59.5, 99.0 and 54.9 degrees at 10 uA, 2 mA and no load at tt). Loop margins are given in that order.
+
+Larger MC share with a smaller Cc
+   * MC at three times its rest (24 fold sink units, floor sink 7 units) with Cc at 7.5 pF: 39.2, 95.4 and 18.8 degrees at tt. At no load the loop crosses near the square root of gm(MC) gm(MP) / (Cout Cpg), which Cc does not move, and Cc only adds lead between gm(MC)/Cc and gm(cas)/Cc, so a smaller Cc closes that window. Dropped.
+   * MC at 1.5 times (w=60, 24 fold sink units, an 18-unit pass gate source, 13 floor units) with Cc at 10 pF, a 4 pF rise sense, a 0.4 uA keeper and a four-times pull-up (candidate E): 61.3, 97.9 and 49.1 degrees at tt, step recovery 1.5, 2.0 and 1.3 us (tt, slow, fast), release 110.8 and 98.3 mV at tt, 6.50 uA at tt. With 10 mismatch samples at the slow corner and 2 mA the no-load margin spread from 41.7 to 56.0 degrees. With the drawn second core's wiring capacitance added to the schematic, the slow step recovered in 9.6 us, because vout still climbs at MC's rest current over Cc and vctrl winds up 26 mV. Its rise path was kept and its MC share was not.
+   * The same with Cc at 7.5 pF: no-load margin 42.4 degrees at tt, recovery unchanged. A 3.5 pF Miller capacitor gave 8.5 degrees more at 10 uA and 2.3 less at no load. A 0.4 uA keeper with the old 2 pF sense and eight-times pull-up raised the slow release dip to 168.0 mV, because the higher threshold lets vout rise further before the pull-up acts.
+
+Starvation fold sink
+   A half-size replica of MC feeds a diode (sense). A pseudo-resistor of 20 to 30 MOhm into 2 pF makes held, a copy of sense with a time constant of 40 to 90 us. The shortfall diode carries 0.45 of the held current less 0.8 of the present one, so it stays off at rest, and its copies add current to the fold sink (xn_starve) and pull the rise sense node down (xn_block). held is discharged while the start-up latch is set.
+
+   * A quarter-size replica with a w=0.42 l=4 filter bias: recovery 1.98 us at the slow corner. The narrow bias device carried 44 nA instead of about 10, which diluted sense. A w=1 l=8 bias and a half-size replica gave 0.55 us.
+   * held tracking sense while the latch was set: the 2 pF slowed sense, and the held level depended on the ramp (0.40 against 0.52 V at slow, -20 C), with MC near twice its rest at the clear. Discharging held while the latch is set cured it.
+   * At the fast corner the held copy read 0.81 of the present current at rest, close to the 0.75 threshold, because the mirrors at l=0.5 see 1 V of drain difference. l=1 mirrors and the 0.45/0.8 ratios read 0.55 to 0.66 over 10 mismatch samples. The shortfall node sat at 17 to 34 mV in all of them.
+   * nfet fingers at l=0.15 and w=2 hit the model's fatal checks (negative Pclm and u0) at ff and tt once ``ng_nomodcheck`` is off. The switches and the starvation copies use 4 um fingers or single narrow devices.
+   * The core as built: 60.0, 99.0 and 57.3 degrees at tt and 59.2, 100.3 and 56.9 at the slow corner, no-load margin 52.1 to 65.4 degrees over 10 slow mismatch samples at 2 mA, step recovery 0.30, 0.44 and 0.33 us (tt, slow, fast), release dip 99.5, 101.5 and 79.2 mV, 6.33 uA at tt. With the second core's wiring capacitance added, the slow step still recovered in 0.69 us.
+
+Start-up state and power-on set
+   * A stronger enable kick on ib (1.8 and 2.3 pF from enb) left ib near 0.51 V at the slow corner and -20 C, because half of enb's swing falls while the disable switch still holds ib at vin. The same kick driven one stage after en_on overshot at tt and 85 C (ib 0.55 V against its 0.91 V level), vcas reached 1.39 V and vout peaked at 1.301 V. No fixed kick ratio fits every corner (0.71 of vin at slow and -20 C, 0.50 at tt and 85 C), so the original kick stays.
+   * Extra mirror units from ib into nref_d and vcas while the latch is set, each with matching diode units, so that both nodes charge several times faster and settle at their own levels: nref_d is up by 6 us and vcas by 7.5 us at the slow corner and -20 C (schematic), against 16 and 11 us. The earlier failure of kicks from en_on, where the sinks came up ahead of the OTA, cannot happen, since the boost is drawn from ib.
+   * A da boost of w=1 or w=0.42 cleared the latch 55 to 90 mV low, because the narrow device carried a whole unit at the slow corner. One w=2 unit, with one more unit in the detector and the start-up drive, keeps the threshold.
+   * The rise pull-up fired at the clear while vout still rose at about 34 mV/us and pulled vout 30 mV down. The rise lock-out now lasts about 1 us past the clear.
+   * The preset sink at 2 uA left vctrl about 20 mV low at the clear, since the replica also carries vctrl's slewing current. 1.4 uA fixed it.
+   * With en tied to vin through a kit buffer, the buffer's lag at a low supply set the latch by itself, so the second core passed the power-up bench. The bench now wires en to vin, and the second core then peaked at 1.517 V at tt and sat at 0.79 V at the slow corner 40 us after a 200 us ramp. A weak copy of ib now sets the latch while vout is below about 0.5 V, and the clear waits for vout above an NMOS threshold.
+   * The core as built, schematic: start-up 14.8, 15.4 and 16.0 us at the slow corner and -20 C (no load, 2 mA, 10 uA current load), peak at most 1.227 V, re-enable 11.2 and 15.5 us, power-up after 10 us 6.4 us at tt.
+   * A start-up sink on ib (a w=0.42 l=8 device held on while the latch is set and nref_d is low), with the drawn core's wiring capacitance added: start-up at the slow corner and -20 C 27.6 us instead of 42.3 us, but the peak rose to 1.465 V at the fast corner and -20 C, because all mirrors ran at about ten times their current until nref_d rose. Dropped.
+   * A 1.5 pF enable kick with the same capacitance added: 44.3 us at the slow corner and -20 C instead of 42.3 us. Dropped.
+
+Layout cost
+   The extracted wiring capacitance of one net at a time was added to the second core's schematic (values from its extracted netlist, capacitance only). In the tt release the overshoot and dip moved from 117.2 and 109.6 mV to 139.5 and 154.9 mV with the lift node's 44 fF alone, to 123.9 and 127.7 mV with the pass node's, to 121.4 and 123.8 mV with the rise node's, and hardly at all with fold's or vctrl's. With every net's capacitance added the schematic read 145.2 and 181.6 mV, against 145.1 and 181.9 mV on the extracted core. In the slow step the recovery moved from 3.1 to 11.7 and 12.4 us with either of two unrelated groups of nets (vcas, nref_d and ib, or the latch, detector and OTA nodes) and to 13.8 us with every net, because the second core's recovery overshoot sat 28 mV above the final value against a 24 mV band, so a few millivolts more wind-up doubled the time.
+
+   * The redrawn core first kept lift and shortfall on spines at the right edge. Its extracted release read 149.3 and 166.6 mV at tt and 154.9 and 156.0 mV at the fast corner, and the wiring capacitance of the new layout added to the schematic reproduced it (149.3 and 166.6 mV). Without lift's 72 fF the same run read 121.5 and 97.0 mV. lift and shortfall are now joined in a segment gap of their own row, and the rise, pull-up and starvation devices share the pass gate's row, which gave 133.9 and 131.0 mV at tt, 143.2 and 134.8 mV at the fast corner and 127.7 and 104.8 mV at the slow corner on the extracted core.
+   * A low-Vt diode between the pull-up and the pass gate, so that the pull-up cannot lift the gate above about vin - 0.4 V, and a starvation copy of twice the width each changed the tt release dip by less than 3 mV. The pass gate source lifts the gate the rest of the way once the cascode is off. Dropped.
+   * The wider control array and the extra tracks of the pass gate's row put diffusion more than 15 um from its tap (LU.2, LU.3 in Magic). The preset switch and the replica's diode moved to other rows, and the cascode went from two to four fingers.
+
 Limits still missed on the second core
 --------------------------------------
 

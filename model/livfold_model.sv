@@ -74,6 +74,9 @@ module livfold_model #(
             if (dvout < 0.0) dipass = dipass + SLEW_PER_S * dip / SLEW_DIP_V * (ipass + I_FLOOR_A) * dt;
 
             // OTA integrates the remaining error
+            // The transistors' starvation sink also pulls the gate down while vout sits below its
+            // target, so their recovery is faster than this term. The model leaves the recovery
+            // to the loop and the OTA, because only the undershoot is compared.
             dipass = dipass + g_loop * 2.0 * PI * OUTER_HZ * error * dt;
 
             // gate slew bound
