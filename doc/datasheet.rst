@@ -3,7 +3,7 @@ Livfold datasheet
 
 Livfold is a capless low-dropout regulator for the always-on domain of a sensor-node chip in SKY130. It turns a storage rail of 1.5 to 1.95 V into 1.2 V at up to 2 mA, on about 5 uA of quiescent current, from -20 to 85 C. The 100 pF output capacitor is on chip, so you need no external part.
 
-The output stage is a folded, cascoded flipped voltage follower. A five-transistor OTA compares your 0.6 V reference with vout/2 and sets the gate of the control transistor MC, whose drain current is folded onto the gate of the pass device MP. The compensation capacitor runs from vout to the fold node, so a dip of vout pulls the pass gate down through the cascode at once, with no dead zone, and a sense of vout's rate of rise drives a pull-up on the pass gate, so the stage answers a load step faster than its small-signal loop alone. A beta multiplier with its own start-up branch biases every block.
+The output stage is a folded, cascoded flipped voltage follower. A five-transistor OTA compares your 0.6 V reference with vout/2 and sets the gate of the control transistor MC, whose drain current is folded onto the gate of the pass device MP. The compensation capacitor runs from vout to the fold node, so a dip of vout pulls the pass gate down through the cascode at once, with no dead zone, and a sense of vout's rate of rise drives a pull-up on the pass gate, so the stage answers a load step faster than its small-signal loop alone. While MC is starved after a step, a sink that compares a replica of MC with a slow copy of its own current pulls the pass gate back and holds the pull-up off, so the output recovers within a few microseconds. A beta multiplier with its own start-up branch biases every block.
 
 A built-in self-test lets a production tester check the regulator through one pin. The sequencer turns on four NMOS load legs in turn and reads a window of two comparators at 1.10 and 1.30 V, then reports a pass flag and a status code.
 
@@ -143,7 +143,7 @@ The regulator needs no external capacitor. Do not add a large capacitor on vout 
 Enabling the regulator
 ----------------------
 
-Raise en to vin. The beta multiplier leaves its zero state, the OTA's start-up assist brings vout toward its set point, and the loop settles within 2 % in 7 to 19 us at every corner and temperature but one. At the slow corner and -20 C the output peaks at 1.41 to 1.45 V and takes up to 55 us (extracted core, in the run that the electrical table names; see Known limits), so start a self-test no sooner than 60 us after enable. With en low, the bias is off, the pass gate is pulled to vin and vout is not driven.
+Raise en to vin, or tie en to vin. A start-up latch is set while en is low and also at power-on, while the bias runs and vout is below about 0.5 V, so both connections start the same way. The beta multiplier leaves its zero state, a start-up sink and a preset of vctrl bring vout toward its set point, and the latch clears when vout first reaches it. At 85 C the output settles within 2 % in 14 to 29 us, and at -20 C in 24 to 47 us, the slowest at the slow corner (extracted core, in the run that the electrical table names; see Known limits). The output stays below 1.30 V after enable at every corner. Start a self-test no sooner than 60 us after enable. With en low, the bias is off, the pass gate is pulled to vin and vout is not driven.
 
 Running the self-test
 ---------------------
@@ -177,12 +177,12 @@ Each figure below is the minimum, the value at the typical corner and the maximu
 
 .. include:: electrical.rst
 
-The specification's limits are: quiescent current at most 10 uA at tt, line drop at most 20 mV, load regulation at most 30 mV, undershoot at most 150 mV, rejection at 1 kHz at least 35 dB, phase margin at least 45 degrees, output error within 3 %, start-up settling within 20 us, each load leg within 25 %, and the model's undershoot within 20 % of the transistors'. The stretch goals are 20 dB of rejection at 100 kHz and at most 6 uA of quiescent current at the slow corner and 85 C. The project adds a release overshoot and dip of at most 150 mV, a step recovery within 10 us, an output between 1.10 and 1.30 V through a line step, a start-up peak of at most 1.30 V, start-up with a 10 uA current load present at enable, a no-load ripple of at most 10 mV and a model undershoot of at most 150 mV. ``signoff/pending`` lists every row that is not met, with its best figure.
+The specification's limits are: quiescent current at most 10 uA at tt, line drop at most 20 mV, load regulation at most 30 mV, undershoot at most 150 mV, rejection at 1 kHz at least 35 dB, phase margin at least 45 degrees, output error within 3 %, start-up settling within 20 us, each load leg within 25 %, and the model's undershoot within 20 % of the transistors'. The stretch goals are 20 dB of rejection at 100 kHz and at most 6 uA of quiescent current at the slow corner and 85 C. The project adds a release overshoot and dip of at most 150 mV, a step recovery within 10 us, an output between 1.10 and 1.30 V through a line step, a start-up peak of at most 1.30 V, start-up with a 10 uA current load present at enable, power-up with en tied to vin and re-enable after 3 us low (each settled within 20 us and below 1.30 V), a no-load ripple of at most 10 mV and a model undershoot of at most 150 mV. ``signoff/pending`` lists every row that is not met, with its best figure.
 
 Typical curves
 --------------
 
-Each plot is generated by ``doc/plots.py`` (``make plots``) from bench runs on the extracted core and says so in its footer. The plots below were drawn from the first core and have not been redrawn for the second core yet, so use the electrical table for its figures.
+Each plot is generated by ``doc/plots.py`` (``make plots``) from bench runs on the extracted core and says so in its footer. The plots below were drawn from the first core and have not been redrawn for the second or third core yet, so use the electrical table for their figures.
 
 .. image:: plot_load_step.png
    :alt: vout during the 10 uA to 2 mA step and the 2 mA to 10 uA release
@@ -231,7 +231,7 @@ The gate slew is taken on a ramp of the same slope as the step, because the rate
 Layout
 ------
 
-Only the regulator core ``ldo_core`` is drawn. It measures 255 by 103 um (26,326 um2 in ``signoff run signoff/ldo_core.toml``), with its ports labelled on metal3 at the right edge. The output capacitor (about 50,000 um2 of cap_mim_m3_1), the divider, the bias and the self-test blocks are schematic, and their area is not included. The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/run.sh``), which placed it on a die of about 72 by 72 um in the runs made while the flow was built.
+Only the regulator core ``ldo_core`` is drawn. It measures 320 by 129 um (39,553 um2 in ``signoff run signoff/ldo_core.toml``), with its ports labelled on metal3 at the right edge. The output capacitor (about 50,000 um2 of cap_mim_m3_1), the divider, the bias and the self-test blocks are schematic, and their area is not included. The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/run.sh``), which placed it on a die of about 72 by 72 um in the runs made while the flow was built.
 
 .. image:: ldo_core_layout.png
    :alt: layout of ldo_core
@@ -239,13 +239,11 @@ Only the regulator core ``ldo_core`` is drawn. It measures 255 by 103 um (26,326
 Known limits
 ------------
 
-These rows of the specification are not met on the extracted second core. The figures come from ``signoff run signoff/livfold.toml`` on the drawn core in CI's run of commit b2c9c30, and each row is listed in ``signoff/pending`` with its best figure. ``doc/failures.rst`` records the attempts. The schematic meets every one of them except the first and the last.
+These rows are not met on the extracted third core. The figures come from ``signoff run signoff/livfold.toml`` on the drawn core in the CI run that the electrical table names, and each row is listed in ``signoff/pending`` with its best figure. ``doc/failures.rst`` records the attempts.
 
-- At the slow corner and -20 C the output settles in about 35 us after enable, with and without load, against 20 us. Every other corner and temperature settles in 12 to 23 us.
-- The output peaks at up to 1.326 V after enable at -20 C, above the window's 1.30 V threshold.
-- After a 10 uA to 2 mA step the output takes 8.9 to 17.9 us to return within 2 % of its final value, against 10 us, and after a release it dips up to 182 mV below its final value. The release overshoot is 142 to 154 mV against 150 mV.
-- One of 20 mismatch samples at the slow corner reads 3.14 % of output error against 3 %.
-- Do not re-enable the regulator within a few microseconds of a disable. A hand run of the schematic at the slow corner and -20 C with en low for 3 us peaked at 1.318 V and settled 59.5 us after the re-enable.
-- The supply rejection at 100 kHz is about 10 dB, against the stretch goal of 20 dB.
+- At -20 C the output settles 24 to 47 us after enable, against 20 us, the slowest at the slow corner. At 85 C it settles in 14 to 29 us. The schematic settles in 15 to 16 us at the slow corner and -20 C, so most of the difference is the drawn wiring on the core's bias mirror gate.
+- After a re-enable that follows 3 us low, and after a 10 us supply ramp with en tied to vin, the output settles in up to 36 and 32 us at -20 C.
+- After a 10 us supply ramp with en tied to vin the output peaks at up to 1.36 V at 85 C (fast and tt corners), above the window's 1.30 V threshold. Ramps of 200 us stay below 1.30 V.
+- The supply rejection at 100 kHz is 12 to 23 dB, against the stretch goal of 20 dB, and the quiescent current at the slow corner and 85 C is 6.3 uA against the stretch goal of 6 uA.
 
 The sequencer's routed layout is timed at the slow and fast corners with a 5 % derate, and its flow's own ``make lvs`` is not run, because the kit's deck cannot read a resistor of the cells' CDL. The sequencer's layout is therefore checked for routing and timing only.

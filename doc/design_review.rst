@@ -325,3 +325,29 @@ The plan's subsection Recovery and power-up on the second core was reviewed by h
      - medium
      - The threshold follows the slow held copy, at 0.45 of it against 0.8 of the present current. In 10 mismatch samples at the slow corner and 2 mA the shortfall node sat at 17 to 34 mV and the no-load margin read 52.1 to 65.4 degrees (schematic).
      - ``loop`` at every corner, and the 10-sample ``loop`` run at the slow corner in ``doc/failures.rst``.
+
+Review of the third core
+------------------------
+
+After the third core was drawn, its netlist was given, with the specification, the plan and the benches, to a reviewer who had no part in it. The reviewer worked the step, release, no-load, enable, re-enable and power-up cases by hand from the device sizes and the kit's model cards, and ran no simulation, because the machine was running CI. The core had been drawn before this review, so none of its findings is fixed in the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - held is discharged while the latch is set, and afterwards the pseudo-resistor charges it with a time constant of 40 to 90 us. A load step 20 to 30 us after the clear at the slow corner and -20 C finds the starvation sink and the pull-up block off, so the recovery falls back to MC's rest current over Cc.
+     - medium
+     - Not fixed. The reviewer proposes a boosted filter bias for about 10 us after the lock-out ends.
+     - No bench. ``step`` has its edge about 120 us after the clear, where the sink has most of its strength.
+   * - The third core adds about 70 um2 of gate area to ib, so the enable kick moves ib by 0.53 V instead of 0.64 V, and 0.1 uA must then remove about 1.5 pC, which takes about 15 us at the slow corner.
+     - medium
+     - Not fixed. The reviewer proposes 0.2 uA into the ib diode and a separate diode for the boost, preset, lock and power-on copies.
+     - ``startup``, ``reenable`` and ``powerup`` at -20 C (settling rows, pending).
+   * - xn_block takes 0.3 to 0.4 pC from the rise sense node during a step's recovery, so a release within about 2 us of a recovered step must lift vout by 38 to 85 mV before the rise sense answers (an estimate).
+     - medium
+     - Not fixed. The reviewer proposes applying the block at the lift node beside the keeper, or a clamp on rise.
+     - No bench drives a load pulse.

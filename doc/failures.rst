@@ -216,21 +216,30 @@ Layout cost
    * A low-Vt diode between the pull-up and the pass gate, so that the pull-up cannot lift the gate above about vin - 0.4 V, and a starvation copy of twice the width each changed the tt release dip by less than 3 mV. The pass gate source lifts the gate the rest of the way once the cascode is off. Dropped.
    * The wider control array and the extra tracks of the pass gate's row put diffusion more than 15 um from its tap (LU.2, LU.3 in Magic). The preset switch and the replica's diode moved to other rows, and the cascode went from two to four fingers.
 
-Limits still missed on the second core
---------------------------------------
+Operating point with the latch set
+   In the first CI run of the third core, ``loop`` read -76.7 degrees at the slow corner and 10 uA and 21.5 degrees at 2 mA, and ``psr`` took its operating point at 1.170 V at tt. The operating point had found a second solution, with the start-up latch set (armed near 1 V against its 1.5 V supply), the preset and the start-up sink on, and vout held 30 to 40 mV low at the detector's threshold. A transient always leaves that state, since the latch regenerates faster than the loop through vout can follow, and every transient bench settled at 1.208 to 1.216 V. A ``.nodeset`` of the latch, and of the latch with turn, detect, vout and vfb, still landed there at the slow corner and 2 mA and at the fast corner in ``psr``. A wider clear path (w=4) and the da boost or reference boosts switched off did not remove it either. The op-based decks (``loop``, ``psr`` and the model's small-signal deck) now hold armed at 0 V with a source, which carries at most 49 nA of leakage at the fast corner and 85 C and matches the cleared latch.
 
-These rows are in ``signoff/pending``. The extracted figures come from ``signoff run signoff/livfold.toml`` on the drawn second core, the schematic ones from ``signoff sim --schematic``.
+Limits still missed on the third core
+-------------------------------------
 
-Start-up at the slow corner and -20 C (``startup_settling``, ``startup_current_settling``)
-   1. Candidate 4 as first built: 30.6 us with no load and 23.5 us with 2 mA (schematic).
+These rows are in ``signoff/pending``. The extracted figures come from ``signoff run signoff/livfold.toml`` on the drawn core in CI's run named in the README, the schematic ones from ``signoff sim --schematic``.
+
+Start-up, re-enable and power-up at -20 C (``startup_settling``, ``startup_current_settling``, ``reenable_settling``, ``powerup_settling``)
+   1. The second core as first built: 30.6 us with no load and 23.5 us with 2 mA (schematic).
    2. A capacitor kick on the bias's diode gate at enable: 29.5 and 22.4 us (schematic). The bias was already up within 1 us, so the delay is not in the bias.
    3. Kicks on nref_d (2 pF) and vcas (0.5 pF) from en_on: 53.9 and 40.5 us (schematic). The sinks came up before the OTA, vout rose to 0.3 V at once, and the outer loop then rang for 40 us.
-   4. MC at 0.4 uA, a 2 pF rise sense and a preset sink with its own reference: 25.0 us with no load (schematic), 34.6 us on the extracted core, and 37.8 us with a 10 uA current load present at enable.
+   4. MC at 0.4 uA, a 2 pF rise sense and a preset sink with its own reference: 25.0 us with no load (schematic), 34.6 us on the extracted second core, and 37.8 us with a 10 uA current load present at enable.
+   5. The third core's reference boosts, da boost, longer rise lock-out and smaller preset sink: 14.8, 15.4 and 16.0 us at the slow corner and -20 C on the schematic (no load, 2 mA, 10 uA current load), and 47.1, 44.6 and 45.3 us extracted. ib is kicked only to about 0.95 V and reaches its level through 0.1 uA, and the latch then clears with vout 40 to 60 mV high, after which the starvation sink is still off (its held copy charges for tens of microseconds) and vout sags and recovers through the OTA.
+   6. A start-up sink on ib while the latch is set and nref_d is low, with the drawn core's wiring capacitance added to the schematic: 27.6 us at the slow corner, but a 1.465 V peak at the fast corner and -20 C (section Third core).
+   7. A 1.5 pF enable kick, with the same capacitance added: 44.3 us at the slow corner and -20 C (section Third core).
 
-   Every other case settles in 12.1 to 23.1 us on the extracted core. At the slow corner the NMOS reference takes about 8 us to charge the long sink gates from 0.1 uA, and after the latch clears the OTA trims the last 30 to 70 mV with one overshoot.
+   Re-enable after 3 us low and power-up after a 10 us ramp follow the same path (35.8 and 32.2 us extracted at the slow corner and -20 C). Every 85 C case at tt and fast settles in 13.9 to 17.6 us. The review of the third core names the next step: 0.2 uA into the ib diode, and the boost, preset, lock and power-on copies moved onto a diode of their own.
 
-Recovery and release on the extracted core (``step_recovery``, ``release_overshoot``, ``release_dip``, ``startup_peak``)
-   The schematic meets all four (2.4 to 7.8 us, 113 to 128 mV, 82 to 110 mV, at most 1.266 V). On the extracted core they read 8.9 to 17.9 us, 142 to 154 mV, 140 to 182 mV and up to 1.326 V. After an edge MC is cut off and the pass gate moves only with the fold sink's 0.4 uA of net current, and the drawn rise sense answers later. A pull-up at twelve times (release 156.0 mV at the fast corner, schematic) and a larger keeper margin (168.5 mV) were both worse.
+Power-up peak at 85 C (``powerup_peak``)
+   After a 10 us supply ramp with en tied to vin the output peaks at 1.360 V at the fast corner and 1.343 V at tt, both at 85 C, extracted. Every other case stays within 1.295 V. No change has been tried on this row yet.
+
+Recovery and release on the second core (``step_recovery``, ``release_overshoot``, ``release_dip``, ``startup_peak``, ``output_accuracy``)
+   The second core's schematic met all of these, and its extracted core read 8.9 to 17.9 us, 142 to 154 mV, 140 to 182 mV, up to 1.326 V and 3.14 % in one sample. After an edge MC was cut off and the pass gate moved only with the fold sink's 0.4 uA of net current, and the drawn rise sense answered later. A pull-up at twelve times (release 156.0 mV at the fast corner, schematic) and a larger keeper margin (168.5 mV) were both worse. The third core meets every one of them on its extracted core (section Third core).
 
 First core's missed limits
 ---------------------------

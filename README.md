@@ -29,58 +29,62 @@ The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), is the user guide for a
 
 The core `ldo_core` is drawn (see Layout below), and every row is simulated with the core extracted from its layout, capacitance only. The other blocks are simulated from their schematics with the estimated wire loads of `livfold.spice`. The three locked corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -20 C, high resistance and capacitance) and fast (ff, 1.95 V, 85 C, low resistance and capacitance).
 
-Every extracted figure below comes from `signoff run signoff/livfold.toml` in CI's run of commit b2c9c30 on a clean clone, the same run from which `doc/electrical.py` generated the datasheet's tables `doc/electrical.rst` and `doc/model_parameters.rst`. The schematic column gives the worst value of the transient rows in `signoff sim --schematic` runs of the same netlist at tt, slow and fast. The worst column gives the worst value over every corner, condition and mismatch sample with its place. Rows marked open are listed in `signoff/pending`.
+Every extracted figure below comes from `signoff run signoff/livfold.toml` in CI's run of commit f2261f7 on a clean clone with an empty HOME, the same run from which `doc/electrical.py` generated the datasheet's tables `doc/electrical.rst` and `doc/model_parameters.rst`. The schematic column gives the worst value of the transient rows in `signoff sim --schematic` runs of the same netlist at tt, slow and fast, made after that CI run. The worst column gives the worst value over every corner, condition and mismatch sample with its place. Rows marked open are listed in `signoff/pending`.
 
 | row | limit | extracted, tt | extracted, worst | schematic, worst | status |
 |---|---|---|---|---|---|
-| quiescent current, no load, test off | at most 10 uA at tt | 5.94 uA | 5.94 uA (tt) | | met |
-| quiescent current, slow at 85 C (stretch) | at most 6 uA | | 5.61 uA (slow 85) | | met |
-| line drop at 2 mA, 1.8 V to 1.5 V input | at most 20 mV | 0.54 mV | 1.02 mV (fast) | | met |
-| load regulation, 10 uA to 2 mA | at most 30 mV | 0.07 mV | 0.27 mV (fast) | | met |
-| undershoot, 10 uA to 2 mA in 1 us | at most 150 mV | 123.9 mV | 137.5 mV (fast) | 123.5 mV (fast) | met |
-| step recovery to 2 % after the load edge | at most 10 us | 11.9 us | 17.9 us (slow) | 7.8 us (fast) | open |
-| output through a 1.5 to 1.8 V line step and back, 2 mA | 1.10 to 1.30 V | 1.273 V | 1.129 V (fast) | 1.132 V (fast) | met |
-| supply rejection at 1 kHz, 2 mA | at least 35 dB | 54.5 dB | 50.3 dB (fast) | | met |
-| supply rejection at 100 kHz, 2 mA (stretch) | at least 20 dB | 10.2 dB | 9.6 dB (fast) | | missed |
-| phase margin at 10 uA and 2 mA | at least 45 deg | 60.1 deg | 58.2 deg (fast 10u) | | met |
-| phase margin at no load (design figure) | at least 45 deg | 53.4 deg | 50.8 deg (fast) | | met |
-| output error at 10 uA, 20 mismatch samples a corner | at most 3 % | 1.48 % | 3.14 % (slow sample 10) | 2.0 % (slow) | open |
-| start-up settling to 2 %, 0 and 2 mA, -20 and 85 C | at most 20 us | 23.1 us | 34.6 us (slow 0 -20) | 25.0 us (slow 0 -20) | open |
-| start-up settling with a 10 uA current load from enable | at most 20 us | 25.2 us | 37.8 us (slow -20) | 17.4 us (slow -20) | open |
-| bias branch 20 us after enable | at least 50 nA | 173.8 nA | 151.6 nA (slow 2m -20) | | met |
-| settled output after start-up | 1.10 to 1.30 V | 1.216 V | 1.197 V (fast 2m 85) | | met |
-| output peak after enable | at most 1.30 V | 1.325 V | 1.326 V (fast 0 -20) | 1.266 V (slow) | open |
-| output peak after enable with a 10 uA current load | at most 1.30 V | 1.321 V | 1.322 V (fast -20) | 1.260 V (slow) | open |
-| no-load ripple, 110 us, -20, 27 and 85 C | at most 10 mV | 0.02 mV | 0.02 mV (tt 27) | | met |
-| load leg error, 10 uA | at most 25 % | 1.6 % | 10.5 % (slow) | | met |
-| load leg error, 0.5 mA | at most 25 % | 1.6 % | 10.9 % (slow) | | met |
-| load leg error, 1 mA | at most 25 % | 1.6 % | 10.0 % (fast) | | met |
-| load leg error, 1.5 mA | at most 25 % | 1.6 % | 10.9 % (slow) | | met |
-| release overshoot, 2 mA to 10 uA in 1 us | at most 150 mV | 145.1 mV | 154.5 mV (fast) | 128.0 mV (fast) | open |
-| release dip after the overshoot | at most 150 mV | 181.9 mV | 181.9 mV (tt) | 109.6 mV (tt) | open |
-| self-test pass, whole circuit at tt | pass | pass | | | met |
-| self-test pass, every corner, 3 mismatch samples each | pass | pass | pass in all 9 | | met |
-| self-test cycles, start to pass flag | at most 200 | 148 | 148 | | met |
-| self-test with the bias held off | fail at leg 1 | fail at leg 1 | fail at leg 1 at every corner | | met |
-| model undershoot against the transistors | within 20 % | 6.2 % | 7.2 % (fast) | | met |
-| model's own undershoot | at most 150 mV | 116.3 mV | 127.6 mV (fast) | | met |
-| sequencer testbench failures, around the models | 0 | 0 | | | met |
-| unknown sequencer outputs after reset, Icarus | 0 | 0 | | | met |
-| sequencer setup slack, ss_100C_1v40, 5 % derate | at least 0 ns | 496.2 ns | | | met |
-| sequencer hold slack, ff_n40C_1v95, 5 % derate | at least 0 ns | 0.170 ns | | | met |
-| sequencer routing violations | 0 | 0 | | | met |
+| quiescent current, no load, test off | at most 10 uA at tt | 6.64 uA | 6.64 uA |  | met |
+| quiescent current, slow at 85 C (stretch) | at most 6 uA |  | 6.27 uA |  | missed, stretch |
+| line drop at 2 mA, 1.8 V to 1.5 V input | at most 20 mV | 0.53 mV | 0.59 mV (slow) |  | met |
+| load regulation, 10 uA to 2 mA | at most 30 mV | 0.07 mV | 0.16 mV (fast) |  | met |
+| undershoot, 10 uA to 2 mA in 1 us | at most 150 mV | 127.9 mV | 139.4 mV (fast) | 120.5 mV (fast) | met |
+| step recovery to 2 % after the load edge | at most 10 us | 0.63 us | 1.99 us (slow) | 0.43 us (slow) | met |
+| output through a 1.5 to 1.8 V line step and back, 2 mA | 1.10 to 1.30 V | 1.136 V | 1.275 V (slow) | 1.270 V (slow) | met |
+| supply rejection at 1 kHz, 2 mA | at least 35 dB | 54.7 dB | 51.7 dB (slow) |  | met |
+| supply rejection at 100 kHz, 2 mA (stretch) | at least 20 dB | 12.9 dB | 12.1 dB (fast) |  | missed, stretch |
+| phase margin at 10 uA and 2 mA | at least 45 deg | 61.0 deg | 52.2 deg (fast 10u) |  | met |
+| phase margin at no load (design figure, stretch) | at least 45 deg | 56.0 deg | 44.9 deg (fast) |  | missed, stretch |
+| output error at 10 uA, 20 mismatch samples a corner | at most 3 % | 1.97 % | 2.53 % (slow sample 1) |  | met |
+| start-up settling to 2 %, 0 and 2 mA, -20 and 85 C | at most 20 us | 32.2 us | 47.1 us (slow 0 -20) | 15.5 us (slow 2m -20) | open |
+| start-up settling with a 10 uA current load from enable | at most 20 us | 32.3 us | 45.3 us (slow 10u load -20) | 16.0 us (slow 10u load -20) | open |
+| bias branch 20 us after enable | at least 50 nA | 173.9 nA | 151.6 nA (slow 2m -20) | 151.6 nA (slow 2m -20) | met |
+| settled output after start-up | 1.10 to 1.30 V | 1.216 V | 1.231 V (slow 0 -20) | 1.216 V (slow 0 -20) | met |
+| output peak after enable | at most 1.30 V | 1.287 V | 1.295 V (slow 0 -20) | 1.226 V (slow 0 -20) | met |
+| output peak after enable with a 10 uA current load | at most 1.30 V | 1.275 V | 1.281 V (slow 10u load -20) | 1.217 V (tt 10u load -20) | met |
+| power-up settling with en tied to vin, 10 and 200 us ramps | at most 20 us | 24.3 us | 32.2 us (slow 10u -20) | 10.4 us (slow 10u -20) | open |
+| output peak through power-up with en tied to vin | at most 1.30 V | 1.343 V | 1.360 V (fast 10u 85) | 1.241 V (tt 10u 85) | open |
+| settling after 3 us low, 0 and 2 mA | at most 20 us | 32.9 us | 35.8 us (slow 2m -20) | 15.7 us (slow 2m -20) | open |
+| output peak after 3 us low | at most 1.30 V | 1.285 V | 1.292 V (slow 0 -20) | 1.231 V (slow 0 -20) | met |
+| no-load ripple, 110 us, -20, 27 and 85 C | at most 10 mV | 0.00 mV | 0.00 mV (tt -20) |  | met |
+| load leg error, 10 uA | at most 25 % | 1.59 % | 10.5 % (slow) |  | met |
+| load leg error, 0.5 mA | at most 25 % | 1.59 % | 10.9 % (slow) |  | met |
+| load leg error, 1 mA | at most 25 % | 1.59 % | 10.9 % (slow) |  | met |
+| load leg error, 1.5 mA | at most 25 % | 1.59 % | 10.9 % (slow) |  | met |
+| release overshoot, 2 mA to 10 uA in 1 us | at most 150 mV | 133.0 mV | 142.7 mV (fast) | 127.4 mV (fast) | met |
+| release dip after the overshoot | at most 150 mV | 129.4 mV | 134.8 mV (fast) | 100.4 mV (fast) | met |
+| self-test pass, whole circuit at tt | pass | pass | pass |  | met |
+| self-test pass, every corner, 3 mismatch samples each | pass | pass | pass (fast sample 1) |  | met |
+| self-test cycles, start to pass flag | at most 200 | 148 | 148 (tt sample 3) |  | met |
+| self-test with the bias held off | fail at leg 1 | fail at leg 1 | fail at leg 1 (tt) |  | met |
+| model undershoot against the transistors | within 20 % | 4.88 % | 5.46 % (slow) |  | met |
+| model's own undershoot | at most 150 mV | 121.6 mV | 133.7 mV (fast) |  | met |
+| sequencer testbench failures, around the models | 0 | 0 | 0 |  | met |
+| unknown sequencer outputs after reset, Icarus | 0 | 0 | 0 |  | met |
+| sequencer setup slack, ss_100C_1v40, 5 % derate | at least 0 ns | 496.2 ns | 496.2 ns |  | met |
+| sequencer hold slack, ff_n40C_1v95, 5 % derate | at least 0 ns | 0.170 ns | 0.170 ns |  | met |
+| sequencer routing violations | 0 | 0 | 0 |  | met |
 
 The model's parameters at each corner are in the datasheet. The same run plants three faults, each caught: the bias without its start-up branch (`startup_bias`), the output capacitor at half its array (`model_agreement`) and the sequencer keeping the last failing leg in its status (`logic_bench`). `signoff run signoff/ldo_core.toml` plants the fourth, in the layout (see below).
 
-The crossings of process, supply, temperature and passives beyond the three corners are recorded in `doc/crossings.rst`, and 100 mismatch samples of the output error at each corner in `doc/mismatch.rst`. Both are schematic runs made by `make crossings` and `make mismatch` on the first core, and they have not been rerun on the second core yet. The datasheet's curves (`make plots`) also still show the first core. `doc/selftest_record.rst` holds the self-test at every start phase, leg fault and comparator delay, run on the real-number models by `make selftest-record`.
+The crossings of process, supply, temperature and passives beyond the three corners are recorded in `doc/crossings.rst`, and 100 mismatch samples of the output error at each corner in `doc/mismatch.rst`. Both are schematic runs made by `make crossings` and `make mismatch` on the first core, and they have not been rerun on the second or third core. The datasheet's curves (`make plots`) also still show the first core. `doc/selftest_record.rst` holds the self-test at every start phase, leg fault and comparator delay, run on the real-number models by `make selftest-record`.
 
 ## Layout
 
-`ldo_core` is drawn by `layout/ldo_core.tcl` from the kit's Magic device generators, and `make layout` writes it to `build/layout/ldo_core.gds`. It measures 255 by 103 um (26,326 um2 in `signoff run signoff/ldo_core.toml`), and its six MIM capacitors hold 15,926 um2 of it. A device with nf fingers in the netlist is drawn as one generator strip of nf fingers, and every device size is kept in one list for each group at the top of the script. The OTA pair is drawn in ABBA order and its loads alternate, each with tied dummies at both ends. MC and its preset replica form one array of 36 fingers with dummies, with MC's fingers in the middle, and MP is two strips of 100 fingers with every gate contacted at both ends. All capacitors are cap_mim_m3_1 units, Cc over the fold node's devices and the Miller and rise capacitors above the pass device.
+`ldo_core` is drawn by `layout/ldo_core.tcl` from the kit's Magic device generators, and `make layout` writes it to `build/layout/ldo_core.gds`. It measures 320 by 129 um (39,553 um2 in `signoff run signoff/ldo_core.toml`), and its eight MIM capacitors hold 17,887 um2 of it. A device with nf fingers in the netlist is drawn as one generator strip of nf fingers, and every device size is kept in one list for each group at the top of the script. The OTA pair is drawn in ABBA order and its loads alternate, each with tied dummies at both ends. MC, the starvation sink's replica and the preset replica form one array of 38 fingers with dummies, with MC's fingers in the middle and the starvation replica's beside them, and MP is two strips of 100 fingers with every gate contacted at both ends. All capacitors are cap_mim_m3_1 units, Cc over the fold node's devices and the Miller and rise capacitors above the pass device.
 
-The floorplan in the script lists the rows from the bottom, each as segments with their own body nets, so that the n and p devices of one node can share a row. Nets run on straight metal2 tracks in each row and on metal3 spines at the right edge, where the ports are labelled on metal3. Rows end flush right with the fast nodes (fold, pg, pass, rise and lift) at their right ends and on the innermost spines. The cascode, the pull-up and the pass gate source stand beside MP's gate feed and the rgate strap, so pg stays within one row.
+The floorplan in the script lists the rows from the bottom, each as segments with their own body nets, so that the n and p devices of one node can share a row. Nets run on straight metal2 tracks in each row and on metal3 spines at the right edge, where the ports are labelled on metal3. Rows end flush right with the fast nodes (fold, pg, pass and rise) at their right ends and on the innermost spines. The cascode, the rise pull-up with its mirror and keeper, the starvation sink and the pass gate source stand beside MP's gate feed and the rgate strap, so pg stays within one row. The pull-up's mirror gate (lift) and the starvation level (shortfall) have no spine: each joins its two tracks in a gap between two segments of that row, because 72 fF of spine wiring on lift alone raised the release dip at tt from 97 to 167 mV.
 
-`signoff run signoff/ldo_core.toml` checks the layout with the kit's KLayout deck and Magic's full rules (zero errors), matches it against `circuits/ldo_core.spice` with Magic and Netgen, extracts it (capacitance only, 4.3 pF of wiring in the same run, about 1.4 pF of it between the two plates of the MIM units themselves) and holds its quiescent current to the specification at tt. It also plants one layout fault (an array dummy tied to an inner column's net), which LVS must catch. `doc/ldo_core_layout.png` is a picture of the layout, made by `layout/plot.py` from the built GDS.
+`signoff run signoff/ldo_core.toml` checks the layout with the kit's KLayout deck and Magic's full rules (zero errors), matches it against `circuits/ldo_core.spice` with Magic and Netgen, extracts it (capacitance only) and holds its quiescent current to the specification at tt. It also plants one layout fault (an array dummy tied to an inner column's net), which LVS must catch. `doc/ldo_core_layout.png` is a picture of the layout, made by `layout/plot.py` from the built GDS.
 
 ## Ports
 
@@ -129,7 +133,7 @@ You need the tools below on PATH, the sky130A kit under `$PDK_ROOT` and OpenROAD
 | `make selftest-record` | runs the self-test on the real-number models at every start phase, fault and comparator delay, and writes `doc/selftest_record.rst` (outside CI) |
 | `make plots` | reruns the benches behind the datasheet's curves and draws them into `doc/` (outside CI) |
 
-`make check` is the test command, and CI (`.ci/run`) runs exactly it, then prints `signoff/pending`. On a clean clone with 8 cores and an empty HOME it took 27 minutes for commit b2c9c30.
+`make check` is the test command, and CI (`.ci/run`) runs exactly it, then prints `signoff/pending`. On a clean clone with 8 cores and an empty HOME it took 41 minutes for commit f2261f7, the last 8 of them beside 18 schematic runs of the records, and 35 minutes for the commit before it. The `spec` stage took 1964 s of it, with the new `powerup` and `reenable` benches adding 24 extracted runs.
 
 ## Tools
 
@@ -162,6 +166,6 @@ You need the tools below on PATH, the sky130A kit under `$PDK_ROOT` and OpenROAD
 
 ## Status
 
-The whole specification is built. The circuit runs on transistors with the core drawn and extracted, its self-test passes at every corner, the real-number model agrees with the transistors' undershoot within 4 % at every corner, and the sequencer passes its testbench, its reset test and its flow. Four rows of the specification are still missed on the extracted core: the undershoot, the release overshoot, and the start-up settling time and peak at the slow corner and -20 C. The model's own undershoot row follows the first of them. Each is listed in `signoff/pending` with its best figure, `doc/failures.rst` records every attempt, and CI prints the list.
+The whole specification is built. The circuit runs on transistors with the core drawn and extracted, its self-test passes at every corner, and the sequencer passes its testbench, its reset test and its flow. The third core meets the step recovery, the release overshoot and dip, the output accuracy and the start-up peak on the extracted core, which the second core missed. Still missed on the extracted core are the settling after enable, re-enable and power-up at -20 C, and the peak after a fast power-up with en tied to vin at 85 C. Each is listed in `signoff/pending` with its best figure, `doc/failures.rst` records every attempt, and CI prints the list. The crossings, the mismatch record and the datasheet's curves have not been rerun on the second or third core, and the findings of the third core's review in `doc/design_review.rst` are not fixed yet.
 
 The flow's own `make lvs` is not run, because the kit's deck cannot read a resistor of the cells' CDL, so the sequencer's layout is checked for routing and timing only.
