@@ -27,12 +27,12 @@ xc_cas vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ holds vcas while Cc pulls
 * units, so they charge several times faster and settle at their own levels. Taking the boost from
 * ib means the NMOS sinks can never come up ahead of the PMOS side and the OTA.
 xp_nref_boost nref_boost ib vin vin sky130_fd_pr__pfet_01v8 w=12 l=2 nf=6 ad=1.74 as=1.74 pd=14 ps=14 $ six units, 0.6 uA more into nref_d
-xp_nref_boost_sw nref_d armedb nref_boost vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_nref_boost_sw nref_d armed nref_boost_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_nref_boost_sw nref_d armedb nref_boost vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, a switch in series with the boost units
+xn_nref_boost_sw nref_d armed nref_boost_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, a switch in series with the boost diodes
 xn_nref_boost nref_boost_d nref_d vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=6 ad=0.87 as=0.87 pd=8 ps=8 $ six diode units for the six boost units
 xp_cas_boost cas_boost ib vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ two units, 0.2 uA more into vcas
-xp_cas_boost_sw vcas armedb cas_boost vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_cas_boost_sw vcas armed cas_boost_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_cas_boost_sw vcas armedb cas_boost vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, a switch in series with the boost units
+xn_cas_boost_sw vcas armed cas_boost_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, a switch in series with the boost diode
 xn_cas_boost cas_boost_d vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a copy of xnb_cas for the two boost units
 
 * OTA
@@ -48,7 +48,7 @@ xn_load_b vctrl da vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=5 ad=0.73 as=0.73 
 * the detector's threshold and the sink's fade stay near where they were. After the latch clears
 * the detector sits high at balance, which nothing reads.
 xp_da_boost da_boost ib vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one whole unit, because a w=1 device carried as much as a unit at the slow corner
-xp_da_boost_sw da armedb da_boost vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_da_boost_sw da armedb da_boost vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, a switch in series with the boost unit
 xc_ctrl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 16 pF, OTA integrator near a quarter of gm(MC)/Cc
 
 * start-up detector
@@ -131,7 +131,7 @@ xn_clamp fold fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 * The lock-out ends about 1 us after the latch clears, because vout is still rising at 30 to
 * 50 mV/us then, past the rise sense's threshold, and the pull-up lifted the pass gate so far
 * that vout fell 30 mV and recovered only through the OTA.
-xn_lock lock armed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_lock lock armed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, only discharges the 50 fF lock node
 xp_lock lock ib vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 30 nA, drawn only while the latch is set
 xc_lock lock vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about 1 us of lock-out at the slow corner
 
