@@ -253,7 +253,7 @@ The landed second core was reviewed by rerunning its decks in their sign-off run
      - Covered by
    * - After the 10 uA to 2 mA step at the slow corner, vout stays 70 to 80 mV low and climbs at 10 to 15 mV/us, since Cc dVout/dt is bounded by MC's rest current. vctrl winds up 44 mV and sets a 17.9 us recovery.
      - high
-     - A starvation sink on the fold node adds up to about 1.3 uA while MC is below about half its rest, judged against a slow copy of MC's own current. The schematic recovers in 0.3 to 0.44 us.
+     - A starvation sink on the fold node adds up to about 1.3 uA while MC is below about half its rest, judged against a slow copy of MC's own current. The schematic recovers in 0.03 to 0.43 us (``signoff sim --schematic`` after CI's run of f2261f7) and the extracted core in 0.05 to 1.99 us.
      - ``step`` at every corner (``step_recovery``), ``release`` (``release_dip``).
    * - The rise pull-up lifts the pass gate to within 20 mV of vin in the tt release, vout falls to 1.03 V, and the pull-up fires again on the recovery ramp. The 3.14 % ``dc`` sample is the same path at DC.
      - high

@@ -82,7 +82,7 @@ The crossings of process, supply, temperature and passives beyond the three corn
 
 `ldo_core` is drawn by `layout/ldo_core.tcl` from the kit's Magic device generators, and `make layout` writes it to `build/layout/ldo_core.gds`. It measures 320 by 129 um (39,553 um2 in `signoff run signoff/ldo_core.toml`), and its eight MIM capacitors hold 17,887 um2 of it. A device with nf fingers in the netlist is drawn as one generator strip of nf fingers, and every device size is kept in one list for each group at the top of the script. The OTA pair is drawn in ABBA order and its loads alternate, each with tied dummies at both ends. MC, the starvation sink's replica and the preset replica form one array of 38 fingers with dummies, with MC's fingers in the middle and the starvation replica's beside them, and MP is two strips of 100 fingers with every gate contacted at both ends. All capacitors are cap_mim_m3_1 units, Cc over the fold node's devices and the Miller and rise capacitors above the pass device.
 
-The floorplan in the script lists the rows from the bottom, each as segments with their own body nets, so that the n and p devices of one node can share a row. Nets run on straight metal2 tracks in each row and on metal3 spines at the right edge, where the ports are labelled on metal3. Rows end flush right with the fast nodes (fold, pg, pass and rise) at their right ends and on the innermost spines. The cascode, the rise pull-up with its mirror and keeper, the starvation sink and the pass gate source stand beside MP's gate feed and the rgate strap, so pg stays within one row. The pull-up's mirror gate (lift) and the starvation level (shortfall) have no spine: each joins its two tracks in a gap between two segments of that row, because 72 fF of spine wiring on lift alone raised the release dip at tt from 97 to 167 mV.
+The floorplan in the script lists the rows from the bottom, each as segments with their own body nets, so that the n and p devices of one node can share a row. Nets run on straight metal2 tracks in each row and on metal3 spines at the right edge, where the ports are labelled on metal3. Rows end flush right with the fast nodes (fold, pg, pass and rise) at their right ends and on the innermost spines. The cascode, the rise pull-up with its mirror and keeper, the starvation sink and the pass gate source stand beside MP's gate feed and the rgate strap, so pg stays within one row. The pull-up's mirror gate (lift) and the starvation level (shortfall) have no spine: each joins its two tracks in a gap between two segments of that row, because in a schematic run with the first redraw's extracted wiring added, taking away lift's 72 fF alone cut the tt release dip from 167 to 97 mV.
 
 `signoff run signoff/ldo_core.toml` checks the layout with the kit's KLayout deck and Magic's full rules (zero errors), matches it against `circuits/ldo_core.spice` with Magic and Netgen, extracts it (capacitance only) and holds its quiescent current to the specification at tt. It also plants one layout fault (an array dummy tied to an inner column's net), which LVS must catch. `doc/ldo_core_layout.png` is a picture of the layout, made by `layout/plot.py` from the built GDS.
 
