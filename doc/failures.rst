@@ -236,7 +236,7 @@ Start-up, re-enable and power-up at -20 C (``startup_settling``, ``startup_curre
    Re-enable after 3 us low and power-up after a 10 us ramp follow the same path (35.8 and 32.2 us extracted at the slow corner and -20 C). Every 85 C case at tt and fast settles in 13.9 to 17.6 us. The review of the third core names the next step: 0.2 uA into the ib diode, and the boost, preset, lock and power-on copies moved onto a diode of their own.
 
 Power-up peak at 85 C (``powerup_peak``)
-   After a 10 us supply ramp with en tied to vin the output peaks at 1.360 V at the fast corner and 1.343 V at tt, both at 85 C, extracted. Every other case stays within 1.295 V. No change has been tried on this row yet.
+   After a 10 us supply ramp with en tied to vin the output peaks at 1.360 V at the fast corner and 1.343 V at tt, both at 85 C, extracted. Every other case stays within 1.295 V. In the waveform of that CI run at the fast corner and 85 C, the pass gate lags the ramp while ib is still coming up (pg at 1.32 V with vin at 1.76 V), so MP charges vout to 1.25 V at 9 us and 1.34 V at 10 us, while the latch is still set, and the latch then clears with vout above its target. A pull-up of the pass gate to vin until the bias runs is the likely fix. No change has been tried on this row yet.
 
 Recovery and release on the second core (``step_recovery``, ``release_overshoot``, ``release_dip``, ``startup_peak``, ``output_accuracy``)
    The second core's schematic met all of these, and its extracted core read 8.9 to 17.9 us, 142 to 154 mV, 140 to 182 mV, up to 1.326 V and 3.14 % in one sample. After an edge MC was cut off and the pass gate moved only with the fold sink's 0.4 uA of net current, and the drawn rise sense answered later. A pull-up at twelve times (release 156.0 mV at the fast corner, schematic) and a larger keeper margin (168.5 mV) were both worse. The third core meets every one of them on its extracted core (section Third core).
