@@ -74,23 +74,34 @@ xc_comp vout fold sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, the gate moves a
 * A half-size replica of MC feeds the sense diode, and held is a slow copy of sense. The shortfall
 * is 0.45 of the held current less 0.8 of the present one, so it stays zero at rest at every corner
 * and mismatch sample, and it grows once MC falls below about half its rest.
-* held is discharged while the latch is set and comes within a few millivolts of sense about 100 us
-* after it clears. Do not let it track during start-up: MC runs near twice its rest when the latch
-* clears at the slow corner, and a held level above the rest turns the sink into a second regulator
-* of Vsg(MC), which the OTA then winds against.
+* held follows sense through a transconductor: a pair on 9 to about 22 nA into 1 pF, linear for small
+* differences and slew-limited alike in both directions, so held settles at the mean of sense and
+* cannot be pumped above MC's rest by a run of events. held is discharged while the latch is set,
+* because MC runs near twice its rest when the latch clears at the slow corner.
+* The sink is limited to 0.2 uA plus ten times a 1/200 copy of MP's current. Near no load MP
+* carries a few microamperes, so the sink cannot throw the pass gate far below its rest and start a
+* limit cycle; after a load step MP's current, and with it the limit, grows as the gate comes down.
+* A limit of twice that copy, or a quarter or half of the sink without a limit, cycled in mismatch
+* samples at the slow corner.
 xmc_sense sense vctrl vout vout sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ two fingers of MC, half of its current
 xn_sense sense sense vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32 $ l=1, so drain-induced shifts of its copies stay small at the fast corner
-xp_filter_bias filter_bias ib vin vin sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 13 to 28 nA over the corners
-xn_filter_bias filter_bias filter_bias sense vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one Vgs above sense, the bias of the pseudo-resistor
-xn_filter sense filter_bias held vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/19 of xn_filter_bias, 20 to 30 MOhm near balance
-xc_held held vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, 40 to 90 us with xn_filter
+xp_follow_tail follow_tail ib vin vin sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 9 nA at the slow corner and -20 C, so held slews near 10 mV/us and is ready about 60 us after the clear; as small a load on ib as the filter it replaced
+xp_follow_sense follow_d sense follow_tail follow_tail sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ lvt for headroom above sense at 1.5 V; large, so the offset stays near 2 mV sigma
+xp_follow_held held held follow_tail follow_tail sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ matched to xp_follow_sense
+xn_follow_diode follow_d follow_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, for matching at a few nA
+xn_follow_mirror held follow_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xn_follow_diode
+xc_held held vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, so the 1 to 2 us of a step's starvation moves held by about 10 mV
 xs_held held armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
 xn_held held_mirror held vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 nf=2 ad=1.3 as=1.3 pd=10.16 ps=10.16 $ 0.45 of xn_sense
 xp_held held_mirror held_mirror vin vin sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=1.16 pd=10 ps=10 $ long, for matching
 xp_held_copy shortfall held_mirror vin vin sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=1.16 pd=10 ps=10 $ matched to xp_held
 xn_present shortfall sense vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 0.8 of xn_sense, so the held copy reads 0.60 to 0.66 of it at rest
 xn_shortfall shortfall shortfall vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, so the node charges fast
-xn_starve fold shortfall vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10 ps=10 $ 20 to 60 times the shortfall, since the minimum-width diode sits above its copies
+xn_starve fold shortfall starve_s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10 ps=10 $ 20 to 60 times the shortfall, since the minimum-width diode sits above its copies
+xp_sink_copy sink_copy pg vin vin sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3 $ one finger of MP, 1/200 of its current
+xn_sink_copy sink_copy sink_copy vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode of the limit
+xn_sink_limit starve_s sink_copy vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ ten times the copy: about 0.15 uA at no load, 0.6 uA at 10 uA, 100 uA at 2 mA
+xn_sink_floor starve_s vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a copy of xnb_cas, 0.2 uA that the sink may draw with MP off, which catches the dip after a release; on vcas, whose capacitor hides its gate
 xn_block rise shortfall vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ holds the rise pull-up off while MC is starved
 
 * start-up latch

@@ -3,7 +3,7 @@ Livfold datasheet
 
 Livfold is a capless low-dropout regulator for the always-on domain of a sensor-node chip in SKY130. It turns a storage rail of 1.5 to 1.95 V into 1.2 V at up to 2 mA, on about 5 uA of quiescent current, from -20 to 85 C. The 100 pF output capacitor is on chip, so you need no external part.
 
-The output stage is a folded, cascoded flipped voltage follower. A five-transistor OTA compares your 0.6 V reference with vout/2 and sets the gate of the control transistor MC, whose drain current is folded onto the gate of the pass device MP. The compensation capacitor runs from vout to the fold node, so a dip of vout pulls the pass gate down through the cascode at once, with no dead zone, and a sense of vout's rate of rise drives a pull-up on the pass gate, so the stage answers a load step faster than its small-signal loop alone. While MC is starved after a step, a sink that compares a replica of MC with a slow copy of its own current pulls the pass gate back and holds the pull-up off, so the output recovers within a few microseconds. A beta multiplier with its own start-up branch biases every block.
+The output stage is a folded, cascoded flipped voltage follower. A five-transistor OTA compares your 0.6 V reference with vout/2 and sets the gate of the control transistor MC, whose drain current is folded onto the gate of the pass device MP. The compensation capacitor runs from vout to the fold node, so a dip of vout pulls the pass gate down through the cascode at once, with no dead zone, and a sense of vout's rate of rise drives a pull-up on the pass gate, so the stage answers a load step faster than its small-signal loop alone. While MC is starved after a step, a sink that compares a replica of MC with a slow copy of its own current pulls the pass gate back and holds the pull-up off, so the output recovers within a few microseconds. That sink is limited in proportion to the pass current, so near no load it cannot drive the output into a limit cycle after a release or a line step. A beta multiplier with its own start-up branch biases every block.
 
 A built-in self-test lets a production tester check the regulator through one pin. The sequencer turns on four NMOS load legs in turn and reads a window of two comparators at 1.10 and 1.30 V, then reports a pass flag and a status code.
 

@@ -339,9 +339,9 @@ After the third core was drawn, its netlist was given, with the specification, t
      - Severity
      - Fix
      - Covered by
-   * - held is discharged while the latch is set, and afterwards the pseudo-resistor charges it with a time constant of 40 to 90 us. A load step 20 to 30 us after the clear at the slow corner and -20 C finds the starvation sink and the pull-up block off, so the recovery falls back to MC's rest current over Cc.
+   * - held is discharged while the latch is set, and afterwards its transconductor charges it at about 10 mV/us, so it is ready about 60 us after the clear at the slow corner and -20 C. A load step before then finds the starvation sink and the pull-up block off, so the recovery falls back to MC's rest current over Cc.
      - medium
-     - Not fixed. The reviewer proposes a boosted filter bias for about 10 us after the lock-out ends.
+     - Not fixed. The reviewer proposes a boosted filter bias for about 10 us after the lock-out ends. In a hand run of the extracted start-up at the slow corner and -20 C with held pulled to within 60 mV of sense at the clear, MC's excess after the clear lifted held above MC's rest and the sink cycled (settling 57.3 us against 47.5 us).
      - No bench. ``step`` has its edge about 120 us after the clear, where the sink has most of its strength.
    * - The third core adds about 70 um2 of gate area to ib, so the enable kick moves ib by 0.53 V instead of 0.64 V, and 0.1 uA must then remove about 1.5 pC, which takes about 15 us at the slow corner.
      - medium
@@ -351,3 +351,7 @@ After the third core was drawn, its netlist was given, with the specification, t
      - medium
      - Not fixed. The reviewer proposes applying the block at the lift node beside the keeper, or a clamp on rise.
      - No bench drives a load pulse.
+   * - After a release to no load at the slow corner and 85 C, vout cycled from 1.04 to 1.33 V.
+     - high
+     - held follows through a transconductor, and the sink is limited by MP's current (``doc/failures.rst``).
+     - ``release_noload``, every corner at -20 and 85 C.

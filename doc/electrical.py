@@ -24,6 +24,7 @@ ROWS = [
     ("loop_margin_no_load", "loop", "Phase margin", "no load", "deg", 1),
     ("output_accuracy", "dc", "Output error", "10 uA, mismatch samples, untrimmed", "%", 2),
     ("noload_ripple", "noload", "No-load ripple", "peak to peak, -20, 27 and 85 C", "mV", 2),
+    ("release_noload_swing", "release_noload", "Output swing after a release to no load", "peak to peak 400 to 600 us after 2 mA to 0 in 1 us, -20 and 85 C", "mV", 2),
     ("startup_settling", "startup", "Start-up settling to 2 %", "0 and 2 mA, -20 and 85 C", "us", 1),
     ("startup_peak", "startup", "Start-up peak", "0 and 2 mA, -20 and 85 C", "V", 3),
     ("startup_output", "startup", "Settled output after start-up", "0 and 2 mA, -20 and 85 C", "V", 3),

@@ -219,6 +219,26 @@ Layout cost
 Operating point with the latch set
    In the first CI run of the third core, ``loop`` read -76.7 degrees at the slow corner and 10 uA and 21.5 degrees at 2 mA, and ``psr`` took its operating point at 1.170 V at tt. The operating point had found a second solution, with the start-up latch set (armed near 1 V against its 1.5 V supply), the preset and the start-up sink on, and vout held 30 to 40 mV low at the detector's threshold. A transient always leaves that state, since the latch regenerates faster than the loop through vout can follow, and every transient bench settled at 1.208 to 1.216 V. A ``.nodeset`` of the latch, and of the latch with turn, detect, vout and vfb, still landed there at the slow corner and 2 mA and at the fast corner in ``psr``. A wider clear path (w=4) and the da boost or reference boosts switched off did not remove it either. The op-based decks (``loop``, ``psr`` and the model's small-signal deck) now hold armed at 0 V with a source, which carries at most 49 nA of leakage at the fast corner and 85 C and matches the cleared latch.
 
+No-load limit cycle after a release (``release_noload_swing``)
+--------------------------------------------------------------
+
+The ``release_noload`` bench releases 2 mA to no load in 1 us at 200 us and reads the output's swing from 600 to 800 us. On the third core as first built it read 290.6 mV at the slow corner moved to 85 C on the schematic and 279.6 mV extracted (``signoff sim ... release_noload --corner slow --at temp=85``), where the output cycled between about 1.04 and 1.33 V. Hand decks held out of CI showed the same cycle after a self-test leg sequence at the slow corner and 85 C (292.8 mV, schematic) and after a 1.5 to 1.95 V line step and back at the slow corner and -20 C (238.0 mV, extracted). Each run below is a schematic ``signoff sim`` run unless it says otherwise, and the mismatch records come from a hand deck that releases 2 mA at 200 us and reads the swing from 400 to 500 us.
+
+Cause
+   held was charged through an NMOS pseudo-resistor biased one Vgs above sense. With sense above held the device's gate-source voltage grew with the difference, while with held above sense it carried about 1 nA, so held was a peak detector. MC's current rose in the release, held ratcheted up to about 0.66 V against a 0.40 V rest, and the shortfall was then positive at MC's rest current. The sink pulled the pass gate down whenever MC's current sagged, vout overshot, the pass gate went to vin, vout fell again at about 35 mV/us at no load, and the cycle repeated.
+
+   1. held made by a transconductor (a PMOS pair with a mirror load, two l=8 tail devices in series, into the same 2 pF), which moves alike in both directions: 0 mV at the slow corner and 85 C, and held settled within 0.1 mV of sense. In 12 mismatch samples at the slow corner, 2 cycled at -20 C (up to 388 mV) and 6 at 85 C (up to 483 mV). The core with the pseudo-resistor cycled in samples of the same seed too (2 of the 9 that finished at -20 C, 417 and 403 mV). With the starvation sink disconnected the cycling sample settled, with the rise pull-up disconnected it still cycled: the sink itself forms the cycle. After each overshoot the pass gate sits at vin, 0.3 V above its no-load rest, the class-A fold current of at most 0.4 uA brings it back too slowly, and the sink, which acts only once vout is 40 to 80 mV low, then throws the gate 0.15 V below its rest.
+   2. The sink at a quarter of its width (w=2): no cycle in 24 samples, but the extracted step at the slow corner recovered in 14.8 us. The two-device tail slewed held at only 2.5 mV/us at the slow corner and -20 C, so held was at 0.30 V against 0.49 V when the step came, and the sink was absent. Both tail devices became one.
+   3. A 1.6 uA limit in series with the sink, from 16 l=8 units on nref_d: no cycle in two samples, but step recovery 5.3 us at tt, since the long device loads the fold node. Dropped.
+   4. With one tail device, the quarter-width sink cycled in 1 of 16 samples at each temperature (225 and 272 mV) and the half-width sink in 5 of 16 (up to 445 mV). Scaling the sink alone trades the cycle against the recovery.
+   5. The sink at full width, limited to ten times a 1/200 copy of MP's current, so that it is weak while MP is nearly off and grows with MP's current after a load step: no cycle in 64 mismatch samples at the slow corner (two seeds of 16 samples at -20 and at 85 C). With the extracted wiring capacitance added to the schematic, step recovery 0.71, 0.55 and 0.13 us (slow, tt, fast), but the extracted release dip at the fast corner rose from 134.8 to 148.6 mV, because the sink is held back while the release has turned MP off. Limits of twenty and forty times the copy cycled in two and in three of five sample runs chosen from the cycling ones (with the wiring capacitance added).
+   6. A fixed part of the limit, taken from the reference, lets the sink draw a little with MP off. 0.3 uA from three nref_d units: release dip 135.7 mV at the fast corner with the wiring capacitance added, and no cycle in the five chosen sample runs; 30 nA from ib into the copy's diode: a 38.5 mV cycle in one of them. The built floor is one copy of the cascode bias diode on vcas (0.2 uA), whose capacitor hides its gate: 145.5 mV extracted at the fast corner, against the 150 mV limit.
+   7. One w=2 tail finger carried about as much as one w=1 finger, so with 2 pF held was ready only about 120 us after the clear at the slow corner and -20 C, just ahead of the step bench's edge. held is now 1 pF on one w=1 finger (the ib load of the device it replaced), which slews near 10 mV/us and is ready about 60 us after the clear. The pair's fingers are 2 um wide, so their row grows by 4 um rather than 6.6 um.
+
+   The core as built, schematic: no cycle and held within 3.9 mV of sense in 112 mismatch samples of the hand deck (16 at each of -20 and 85 C for two seeds at the slow corner, for one seed at the fast corner, and 8 at each temperature at tt).
+
+   The core as built (extracted, hand runs with ``signoff sim``): ``release_noload`` 0 mV at the slow corner and 85 C, the line step and the self-test leg sequence at no load 0 mV at the slow corner, step recovery 1.18 us at the slow corner. Its start-up at the slow corner and -20 C settles in 48.1, 46.3 and 47.1 us (no load, 2 mA, 10 uA current load) against 47.1, 44.6 and 45.3 us before. In hand runs of that extracted deck, disconnecting the starvation sink, its floor or its MP copy, holding the shortfall off while the latch is set, or taking 1.5 % of the wiring capacitance off vout and fold moved the figure by less than 0.2 us, while the circuit without the floor, drawn with 4 um pair fingers, read 47.5, 45.7 and 46.6 us. The growth therefore follows the rows' new positions in the drawing, not a device of this change.
+
 Limits still missed on the third core
 -------------------------------------
 

@@ -69,16 +69,22 @@ set power_on_set {
 
 set starvation_sink {
     {xn_sense nfet 20 1 4 sense sense vss}
-    {xp_filter_bias pfet 1 8 1 filter_bias ib vin}
-    {xn_filter_bias nfet 2 1 1 filter_bias filter_bias sense}
-    {xn_filter nfet 0.42 4 1 sense filter_bias held}
+    {xp_follow_tail pfet 1 8 1 follow_tail ib vin}
+    {xp_follow_sense pfet_lvt 8 8 4 follow_d sense follow_tail}
+    {xp_follow_held pfet_lvt 8 8 4 held held follow_tail}
+    {xn_follow_diode nfet 4 8 1 follow_d follow_d vss}
+    {xn_follow_mirror nfet 4 8 1 held follow_d vss}
     {xs_held nfet 0.42 0.15 1 held armed vss}
     {xn_held nfet 9 1 2 held_mirror held vss}
     {xp_held pfet 8 4 2 held_mirror held_mirror vin}
     {xp_held_copy pfet 8 4 2 shortfall held_mirror vin}
     {xn_present nfet 16 1 4 shortfall sense vss}
     {xn_shortfall nfet 0.42 0.15 1 shortfall shortfall vss}
-    {xn_starve nfet 8 0.15 2 fold shortfall vss}
+    {xn_starve nfet 8 0.15 2 fold shortfall starve_s}
+    {xp_sink_copy pfet 5 0.18 1 sink_copy pg vin}
+    {xn_sink_copy nfet 1 1 1 sink_copy sink_copy vss}
+    {xn_sink_limit nfet 10 1 2 starve_s sink_copy vss}
+    {xn_sink_floor nfet 0.42 8 1 starve_s vcas vss}
     {xn_block nfet 4 0.15 2 rise shortfall vss}
 }
 
@@ -170,7 +176,7 @@ set capacitors {
     {xc_cas vcas vss 16 16 1 1 1}
     {xc_rise vout rise 44 44 2 2 1}
     {xc_miller vout pass 35 35 2 2 1}
-    {xc_held held vss 31 31 2 2 1}
+    {xc_held held vss 22 22 1 1 1}
     {xc_lock lock vss 5 5 1 1 1}
 }
 
@@ -181,15 +187,18 @@ set floorplan {
     {{vss xn_detect xn_turn xn_clear xn_clear_gate xn_hold xn_holdb xinv_n xbuf_n xn_drive xn_drive_diode xs_drive
         xs_drive_run xnf xn_start xn_clamp}}
     {{vss xnb_cas xs_cas xn_floor xs_nref xnb_diode} {vout control_array}}
-    {{vin xpb_diode xs_vbp xpb_nref xpb_cas xp_turn xp_detect xs_detect xp_drive xp_hold xp_holdb xs_armed
-        xinv_p xbuf_p}}
+    {{follow_tail xp_follow_held xp_follow_sense} {vin xpb_diode xs_vbp xpb_nref xpb_cas
+        xp_turn xp_detect xs_detect xp_drive xp_hold xp_holdb xs_armed xinv_p xbuf_p xp_follow_tail}}
     {{vin xmp/1 rgate xp_rise_bias xs_lift xs_lift_start xp_keep xp_lift xp_pullup}
-        {vss xn_lift xn_rise xs_rise xn_block xn_shortfall xn_present xn_filter_bias xn_filter xs_held xn_held}
-        {vin xp_held_copy xp_held xp_filter_bias} {vss xn_starve xn_cas} {vin xs_pg xp_pgsrc}}
+        {vss xn_lift xn_rise xs_rise xn_block xn_shortfall xn_present xs_held xn_held}
+        {vin xp_held_copy xp_held} {vss xn_sink_floor xn_sink_copy xn_sink_limit xn_starve xn_cas}
+        {vin xs_pg xp_pgsrc xp_sink_copy}}
     {{vss ota_loads} {vin xpt_tail} {tail ota_pair} {vin xmp/2}}
-    {{vss xn_preset_sink xs_ctrl xs_preset xn_preset_off xn_preset_diode xn_preset_sw}
+    {{vss xn_follow_mirror xn_follow_diode xn_preset_sink xs_ctrl xs_preset xn_preset_off xn_preset_diode
+        xn_preset_sw}
         {vin xp_preset_sw xp_preset_src}}
-    {{vss xn_sense xn_nref_boost xn_nref_boost_sw xn_cas_boost xn_cas_boost_sw xn_power_sense xn_power xn_lock}
+    {{vss xn_sense xn_nref_boost xn_nref_boost_sw xn_cas_boost xn_cas_boost_sw
+        xn_power_sense xn_power xn_lock}
         {vin xp_nref_boost xp_nref_boost_sw xp_cas_boost xp_cas_boost_sw xp_da_boost xp_da_boost_sw xp_power xp_lock}}
 }
 
