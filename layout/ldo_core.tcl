@@ -187,19 +187,21 @@ set floorplan {
     {{vss xn_detect xn_turn xn_clear xn_clear_gate xn_hold xn_holdb xinv_n xbuf_n xn_drive xn_drive_diode xs_drive
         xs_drive_run xnf xn_start xn_clamp}}
     {{vss xnb_cas xs_cas xn_floor xs_nref xnb_diode} {vout control_array}}
-    {{follow_tail xp_follow_held xp_follow_sense} {vin xpb_diode xs_vbp xpb_nref xpb_cas
-        xp_turn xp_detect xs_detect xp_drive xp_hold xp_holdb xs_armed xinv_p xbuf_p xp_follow_tail}}
+    {{vin xpb_diode xs_vbp xpb_nref xpb_cas xp_turn xp_detect xs_detect xp_drive xp_hold xp_holdb xs_armed
+        xinv_p xbuf_p}}
     {{vin xmp/1 rgate xp_rise_bias xs_lift xs_lift_start xp_keep xp_lift xp_pullup}
         {vss xn_lift xn_rise xs_rise xn_block xn_shortfall xn_present xs_held xn_held}
         {vin xp_held_copy xp_held} {vss xn_sink_floor xn_sink_copy xn_sink_limit xn_starve xn_cas}
         {vin xs_pg xp_pgsrc xp_sink_copy}}
     {{vss ota_loads} {vin xpt_tail} {tail ota_pair} {vin xmp/2}}
-    {{vss xn_follow_mirror xn_follow_diode xn_preset_sink xs_ctrl xs_preset xn_preset_off xn_preset_diode
+    {{vss xn_sense xn_follow_mirror xn_follow_diode xn_preset_sink xs_ctrl xs_preset xn_preset_off xn_preset_diode
         xn_preset_sw}
         {vin xp_preset_sw xp_preset_src}}
-    {{vss xn_sense xn_nref_boost xn_nref_boost_sw xn_cas_boost xn_cas_boost_sw
+    {{vss xn_nref_boost xn_nref_boost_sw xn_cas_boost xn_cas_boost_sw
         xn_power_sense xn_power xn_lock}
-        {vin xp_nref_boost xp_nref_boost_sw xp_cas_boost xp_cas_boost_sw xp_da_boost xp_da_boost_sw xp_power xp_lock}}
+        {follow_tail xp_follow_held xp_follow_sense}
+        {vin xp_follow_tail xp_nref_boost xp_nref_boost_sw xp_cas_boost xp_cas_boost_sw xp_da_boost xp_da_boost_sw xp_power
+        xp_lock}}
 }
 
 set ports {vin vout vref vfb ib en vss}
