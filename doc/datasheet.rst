@@ -1,7 +1,7 @@
 Livfold datasheet
 =================
 
-Livfold is a capless low-dropout regulator for the always-on domain of a sensor-node chip in SKY130. It turns a storage rail of 1.5 to 1.95 V into 1.2 V at up to 2 mA, on about 5 uA of quiescent current, from -20 to 85 C. The 100 pF output capacitor is on chip, so you need no external part.
+Livfold is a capless low-dropout regulator for the always-on domain of a sensor-node chip in SKY130. It turns a storage rail of 1.5 to 1.95 V into 1.2 V at up to 2 mA, on about 6.6 uA of quiescent current at the typical corner, from -20 to 85 C. The 100 pF output capacitor is on chip, so you need no external part.
 
 The output stage is a folded, cascoded flipped voltage follower. A five-transistor OTA compares your 0.6 V reference with vout/2 and sets the gate of the control transistor MC, whose drain current is folded onto the gate of the pass device MP. The compensation capacitor runs from vout to the fold node, so a dip of vout pulls the pass gate down through the cascode at once, with no dead zone, and a sense of vout's rate of rise drives a pull-up on the pass gate, so the stage answers a load step faster than its small-signal loop alone. While MC is starved after a step, a sink that compares a replica of MC with a slow copy of its own current pulls the pass gate back and holds the pull-up off, so the output recovers within a few microseconds. That sink is limited in proportion to the pass current, so near no load it cannot drive the output into a limit cycle after a release or a line step. A beta multiplier with its own start-up branch biases every block.
 
@@ -143,7 +143,7 @@ The regulator needs no external capacitor. Do not add a large capacitor on vout 
 Enabling the regulator
 ----------------------
 
-Raise en to vin, or tie en to vin. A start-up latch is set while en is low and also at power-on, while the bias runs and vout is below about 0.5 V, so both connections start the same way. The beta multiplier leaves its zero state, a start-up sink and a preset of vctrl bring vout toward its set point, and the latch clears when vout first reaches it. At 85 C the output settles within 2 % in 14 to 29 us, and at -20 C in 24 to 47 us, the slowest at the slow corner (extracted core, in the run that the electrical table names; see Known limits). The output stays below 1.30 V after enable at every corner. Start a self-test no sooner than 60 us after enable. With en low, the bias is off, the pass gate is pulled to vin and vout is not driven.
+Raise en to vin, or tie en to vin. A start-up latch is set while en is low and also at power-on, while the bias runs and vout is below about 0.5 V, so both connections start the same way when the supply ramps slowly. With en tied to vin, a supply ramp of 10 us or faster with no load at -20 C leaves the latch cleared, and the output then overshoots far above 1.30 V and settles far later than 20 us (failing, see Known limits). The beta multiplier leaves its zero state, a start-up sink and a preset of vctrl bring vout toward its set point, and the latch clears when vout first reaches it. At 85 C the output settles within 2 % in 14 to 28 us, and at -20 C in 19 to 46 us, the slowest at the slow corner (extracted core, in the run that the electrical table names; see Known limits). When en rises with the supply already settled, the output stays below 1.30 V after enable at every corner. Start a self-test no sooner than 60 us after enable. With en low, the bias is off, the pass gate is pulled to vin and vout is not driven.
 
 Running the self-test
 ---------------------
@@ -231,7 +231,7 @@ The gate slew is taken on a ramp of the same slope as the step, because the rate
 Layout
 ------
 
-Only the regulator core ``ldo_core`` is drawn. It measures 320 by 129 um (39,553 um2 in ``signoff run signoff/ldo_core.toml``), with its ports labelled on metal3 at the right edge. The output capacitor (about 50,000 um2 of cap_mim_m3_1), the divider, the bias and the self-test blocks are schematic, and their area is not included. The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/run.sh``), which placed it on a die of about 72 by 72 um in the runs made while the flow was built.
+Only the regulator core ``ldo_core`` is drawn. It measures 308 by 136 um (40,080 um2 in ``signoff run signoff/ldo_core.toml``), with its ports labelled on metal3 at the right edge. The output capacitor (about 50,000 um2 of cap_mim_m3_1), the divider, the bias and the self-test blocks are schematic, and their area is not included. The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/run.sh``), which placed it on a die of about 72 by 72 um in the runs made while the flow was built.
 
 .. image:: ldo_core_layout.png
    :alt: layout of ldo_core
@@ -241,9 +241,9 @@ Known limits
 
 These rows are not met on the extracted third core. The figures come from ``signoff run signoff/livfold.toml`` on the drawn core in the CI run that the electrical table names, and each row is listed in ``signoff/pending`` with its best figure. ``doc/failures.rst`` records the attempts.
 
-- At -20 C the output settles 24 to 47 us after enable, against 20 us, the slowest at the slow corner. At 85 C it settles in 14 to 29 us. The schematic settles in 15 to 16 us at the slow corner and -20 C, so most of the difference is the drawn wiring on the core's bias mirror gate.
-- After a re-enable that follows 3 us low, and after a 10 us supply ramp with en tied to vin, the output settles in up to 36 and 32 us at -20 C.
-- After a 10 us supply ramp with en tied to vin the output peaks at up to 1.36 V at 85 C (fast and tt corners), above the window's 1.30 V threshold. Ramps of 200 us stay below 1.30 V.
-- The supply rejection at 100 kHz is 12 to 23 dB, against the stretch goal of 20 dB, and the quiescent current at the slow corner and 85 C is 6.3 uA against the stretch goal of 6 uA.
+- At -20 C the output settles 19 to 46 us after enable, against 20 us, the slowest at the slow corner. At 85 C it settles in 14 to 28 us. The schematic settles in 15 to 16 us at the slow corner and -20 C, so most of the difference is the drawn wiring on the core's bias mirror gate.
+- After a re-enable that follows 3 us low, the output settles in up to 36 us at -20 C and 26 us at 85 C. Re-enables after longer times low, from a partly discharged output, settle more slowly (failing).
+- After a 10 us supply ramp with en tied to vin and a 10 uA resistive load, the output settles in up to 31 us at -20 C and at the slow corner and 85 C, and peaks at up to 1.35 V at 85 C (fast and tt corners), above the window's 1.30 V threshold. Ramps of 200 us with that load stay below 1.30 V. With no load at -20 C, ramps of 1 and 10 us fail by more: the latch is never set, and the output overshoots to about 1.5 V and settles several times later than 20 us.
+- The supply rejection at 100 kHz is 12 to 19 dB, against the stretch goal of 20 dB, and the quiescent current at the slow corner and 85 C is 6.3 uA against the stretch goal of 6 uA.
 
 The sequencer's routed layout is timed at the slow and fast corners with a 5 % derate, and its flow's own ``make lvs`` is not run, because the kit's deck cannot read a resistor of the cells' CDL. The sequencer's layout is therefore checked for routing and timing only.

@@ -232,12 +232,14 @@ Cause
    3. A 1.6 uA limit in series with the sink, from 16 l=8 units on nref_d: no cycle in two samples, but step recovery 5.3 us at tt, since the long device loads the fold node. Dropped.
    4. With one tail device, the quarter-width sink cycled in 1 of 16 samples at each temperature (225 and 272 mV) and the half-width sink in 5 of 16 (up to 445 mV). Scaling the sink alone trades the cycle against the recovery.
    5. The sink at full width, limited to ten times a 1/200 copy of MP's current, so that it is weak while MP is nearly off and grows with MP's current after a load step: no cycle in 64 mismatch samples at the slow corner (two seeds of 16 samples at -20 and at 85 C). With the extracted wiring capacitance added to the schematic, step recovery 0.71, 0.55 and 0.13 us (slow, tt, fast), but the extracted release dip at the fast corner rose from 134.8 to 148.6 mV, because the sink is held back while the release has turned MP off. Limits of twenty and forty times the copy cycled in two and in three of five sample runs chosen from the cycling ones (with the wiring capacitance added).
-   6. A fixed part of the limit, taken from the reference, lets the sink draw a little with MP off. 0.3 uA from three nref_d units: release dip 135.7 mV at the fast corner with the wiring capacitance added, and no cycle in the five chosen sample runs; 30 nA from ib into the copy's diode: a 38.5 mV cycle in one of them. The built floor is one copy of the cascode bias diode on vcas (0.2 uA), whose capacitor hides its gate: 145.5 mV extracted at the fast corner, against the 150 mV limit.
-   7. One w=2 tail finger carried about as much as one w=1 finger, so with 2 pF held was ready only about 120 us after the clear at the slow corner and -20 C, just ahead of the step bench's edge. held is now 1 pF on one w=1 finger (the ib load of the device it replaced), which slews near 10 mV/us and is ready about 60 us after the clear. The pair's fingers are 2 um wide, so their row grows by 4 um rather than 6.6 um.
+   6. A fixed part of the limit, taken from the reference, lets the sink draw a little with MP off. 0.3 uA from three nref_d units: release dip 135.7 mV at the fast corner with the wiring capacitance added, and no cycle in the five chosen sample runs; 30 nA from ib into the copy's diode: a 38.5 mV cycle in one of them. The built floor is one copy of the cascode bias diode on vcas (0.2 uA), whose capacitor hides its gate: 145.5 mV extracted at the fast corner on the first drawing of this change, against the 150 mV limit.
+   7. One w=2 tail finger carried about as much as one w=1 finger, so with 2 pF held was ready only about 120 us after the clear at the slow corner and -20 C, just ahead of the step bench's edge. held is now 1 pF on one w=1 finger (the ib load of the device it replaced), which slews near 10 mV/us and is ready about 60 us after the clear. The pair's fingers are 2 um wide.
 
    The core as built, schematic: no cycle and held within 3.9 mV of sense in 112 mismatch samples of the hand deck (16 at each of -20 and 85 C for two seeds at the slow corner, for one seed at the fast corner, and 8 at each temperature at tt).
 
-   The core as built (extracted, hand runs with ``signoff sim``): ``release_noload`` 0 mV at the slow corner and 85 C, the line step and the self-test leg sequence at no load 0 mV at the slow corner, step recovery 1.18 us at the slow corner. Its start-up at the slow corner and -20 C settles in 48.1, 46.3 and 47.1 us (no load, 2 mA, 10 uA current load) against 47.1, 44.6 and 45.3 us before. In hand runs of that extracted deck, disconnecting the starvation sink, its floor or its MP copy, holding the shortfall off while the latch is set, or taking 1.5 % of the wiring capacitance off vout and fold moved the figure by less than 0.2 us, while the circuit without the floor, drawn with 4 um pair fingers, read 47.5, 45.7 and 46.6 us. The growth therefore follows the rows' new positions in the drawing, not a device of this change.
+   With the pair in the bias row, every row above it moved up by 4 um, and the extracted start-up at the slow corner and -20 C settled in 48.1, 46.3 and 47.1 us (no load, 2 mA, 10 uA current load; CI's run of the first commit of this change) against 47.1, 44.6 and 45.3 us before. In hand runs of the extracted decks of this change, disconnecting the starvation sink, its floor or its MP copy, holding the shortfall off while the latch is set, or taking 1.5 % of the wiring capacitance off vout and fold each moved the figure by less than 0.2 us, so the growth followed the rows' new places, not a device of the change. The pair now sits in the top row on its own well, and the sense diode moved to the preset row, so the rows below the top one keep their former places: 45.7, 43.5 and 44.5 us (hand runs, extracted).
+
+   In CI's run of 17466b8 (extracted) ``release_noload`` reads 0.00 mV in every case, the step recovers in 0.08 to 1.26 us, the release overshoot and dip are at most 143.1 and 144.4 mV (fast corner), and the undershoot at most 137.7 mV. The start-up rows read 45.7 and 44.5 us, power-up 31.4 us and re-enable 35.8 us (35.81 against 35.79 us in a hand run of the core before this change). A 10 us power-up ramp at the slow corner and 85 C now also misses (31.2 us, see below). The hand decks of the line step (slow corner, -20 C) and the self-test leg sequence (slow corner, 85 C) at no load read 0 mV on the final drawing, extracted.
 
 Limits still missed on the third core
 -------------------------------------
@@ -253,10 +255,10 @@ Start-up, re-enable and power-up at -20 C (``startup_settling``, ``startup_curre
    6. A start-up sink on ib while the latch is set and nref_d is low, with the drawn core's wiring capacitance added to the schematic: 27.6 us at the slow corner, but a 1.465 V peak at the fast corner and -20 C (section Third core).
    7. A 1.5 pF enable kick, with the same capacitance added: 44.3 us at the slow corner and -20 C (section Third core).
 
-   Re-enable after 3 us low and power-up after a 10 us ramp follow the same path (35.8 and 32.2 us extracted at the slow corner and -20 C). Every 85 C case at tt and fast settles in 13.9 to 17.6 us. The review of the third core names the next step: 0.2 uA into the ib diode, and the boost, preset, lock and power-on copies moved onto a diode of their own.
+   Re-enable after 3 us low and power-up after a 10 us ramp follow the same path (35.8 and 31.4 us extracted at the slow corner and -20 C). Every 85 C case at tt and fast settles in 12.7 to 17.4 us. After a 10 us ramp at the slow corner and 85 C the latch cleared with vout at 0.59 V, and vout then rose at about 20 mV/us through the OTA (31.2 us; within 20 us in CI's run of f2261f7, before the no-load fix). That clear is gated only by vout above an NMOS threshold, so it races the ramp. The review of the third core names the next step: 0.2 uA into the ib diode, and the boost, preset, lock and power-on copies moved onto a diode of their own.
 
 Power-up peak at 85 C (``powerup_peak``)
-   After a 10 us supply ramp with en tied to vin the output peaks at 1.360 V at the fast corner and 1.343 V at tt, both at 85 C, extracted. Every other case stays within 1.295 V. In the waveform of that CI run at the fast corner and 85 C, the pass gate lags the ramp while ib is still coming up (pg at 1.32 V with vin at 1.76 V), so MP charges vout to 1.25 V at 9 us and 1.34 V at 10 us, while the latch is still set, and the latch then clears with vout above its target. A pull-up of the pass gate to vin until the bias runs is the likely fix. No change has been tried on this row yet.
+   After a 10 us supply ramp with en tied to vin and a 10 uA resistive load the output peaks at 1.350 V at the fast corner and 1.337 V at tt, both at 85 C, extracted. Every other case with that load stays within 1.287 V. In the waveform of CI's run of f2261f7 at the fast corner and 85 C, the pass gate lags the ramp while ib is still coming up (pg at 1.32 V with vin at 1.76 V), so MP charges vout to 1.25 V at 9 us and 1.34 V at 10 us, while the latch is still set, and the latch then clears with vout above its target. A pull-up of the pass gate to vin until the bias runs is the likely fix. No change has been tried on this row yet.
 
 Recovery and release on the second core (``step_recovery``, ``release_overshoot``, ``release_dip``, ``startup_peak``, ``output_accuracy``)
    The second core's schematic met all of these, and its extracted core read 8.9 to 17.9 us, 142 to 154 mV, 140 to 182 mV, up to 1.326 V and 3.14 % in one sample. After an edge MC was cut off and the pass gate moved only with the fold sink's 0.4 uA of net current, and the drawn rise sense answered later. A pull-up at twelve times (release 156.0 mV at the fast corner, schematic) and a larger keeper margin (168.5 mV) were both worse. The third core meets every one of them on its extracted core (section Third core).
