@@ -4,7 +4,7 @@ Livfold is a capless low-dropout regulator IP in SKY130 for the always-on domain
 
 The output stage is a folded, cascoded flipped voltage follower. The control transistor MC sits between vout and the OTA's output vctrl, and its drain current is folded by an NMOS cascode onto the gate of the pass device MP. The fold lets the pass gate rise close to vin, so MP can turn off at no load and high input. The compensation capacitor Cc (10 pF) runs from vout to the fold node, so a dip of vout draws Cc's charge through the cascode from the pass gate at once, with no dead zone. The recovery direction has its own class-AB sink. A half-size replica of MC is compared with a slow copy of its own current, which a transconductor of 20 to 45 nA into 2 pF makes and which moves alike up and down, and while MC is starved below about half its rest, the shortfall adds current to the fold sink and holds the rise pull-up off. That sink is limited to ten times a 1/200 copy of MP's current, so near no load it cannot throw the pass gate far past its rest and start a limit cycle, while after a load step its limit grows with MP's current. A 4 pF sense of vout's rate of rise drives a pull-up on the pass gate once the rate passes a keeper, so a release is answered by a charge in proportion to the rise.
 
-A start-up latch is set while the regulator is disabled, and also at power-on while the bias runs and vout is below about 0.5 V, so the core starts the same way when en is tied to vin. It is cleared when vout first reaches its target. While it is set, it holds on a proportional start-up sink on the fold node, a preset of vctrl from a replica of MC, extra mirror current into the NMOS references, and a rise lock-out that lasts about 1 us past the clear. A five-transistor OTA with a pfet_01v8_lvt pair compares the 0.6 V bench reference with vout/2 from a res_xhigh_po divider, whose nodes carry small native junction clamps to vss so that the resistor model cannot settle at its false operating point of hundreds of volts. A beta multiplier with its own start-up branch biases everything. en is buffered inside the core and the bias with an inverter whose threshold sits near vin/2.
+A start-up latch is set while the regulator is disabled, and also at power-on while the bias runs and vout is below about 0.5 V, so the core starts the same way when en is tied to vin and the supply ramps slowly; a supply ramp of 10 us or faster with no load at -20 C leaves the latch cleared and fails (see the datasheet's Known limits). It is cleared when vout first reaches its target. While it is set, it holds on a proportional start-up sink on the fold node, a preset of vctrl from a replica of MC, extra mirror current into the NMOS references, and a rise lock-out that lasts about 1 us past the clear. A five-transistor OTA with a pfet_01v8_lvt pair compares the 0.6 V bench reference with vout/2 from a res_xhigh_po divider, whose nodes carry small native junction clamps to vss so that the resistor model cannot settle at its false operating point of hundreds of volts. A beta multiplier with its own start-up branch biases everything. en is buffered inside the core and the bias with an inverter whose threshold sits near vin/2.
 
 A production tester raises `start` to run the built-in self-test. The sequencer turns on four NMOS load legs (10 uA, 0.5 mA, 1 mA and 1.5 mA) one at a time and checks vout with a window of two comparators at 1.10 V and 1.30 V. It then reports a pass flag and a status code.
 
