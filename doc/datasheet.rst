@@ -143,7 +143,7 @@ The regulator needs no external capacitor. Do not add a large capacitor on vout 
 Enabling the regulator
 ----------------------
 
-Raise en to vin, or tie en to vin. A start-up latch is set while en is low and also at power-on, while the bias runs and vout is below about 0.5 V, so both connections start the same way when the supply ramps slowly. With en tied to vin, a supply ramp of 10 us or faster with no load at -20 C leaves the latch cleared, and the output then overshoots far above 1.30 V and settles far later than 20 us (failing, see Known limits). The beta multiplier leaves its zero state, a start-up sink and a preset of vctrl bring vout toward its set point, and the latch clears when vout first reaches it. At 85 C the output settles within 2 % in 14 to 28 us, and at -20 C in 19 to 46 us, the slowest at the slow corner (extracted core, in the run that the electrical table names; see Known limits). When en rises with the supply already settled, the output stays below 1.30 V after enable at every corner. Start a self-test no sooner than 60 us after enable. With en low, the bias is off, the pass gate is pulled to vin and vout is not driven.
+Raise en to vin, or tie en to vin. A start-up latch is set while en is low and also at power-on, while the bias runs and vout is below about 0.5 V, so both connections start the same way when the supply ramps slowly. With en tied to vin, a supply ramp of 10 us or faster with no load at -20 C leaves the latch cleared; the output then overshoots to about 1.5 V at the typical and fast corners and settles far later than 20 us at every corner (failing, see Known limits). The beta multiplier leaves its zero state, a start-up sink and a preset of vctrl bring vout toward its set point, and the latch clears when vout first reaches it. At 85 C the output settles within 2 % in 14 to 28 us, and at -20 C in 19 to 46 us, the slowest at the slow corner (extracted core, in the run that the electrical table names; see Known limits). When en rises with the supply already settled, the output stays below 1.30 V after enable at every corner. Start a self-test no sooner than 60 us after enable. With en low, the bias is off, the pass gate is pulled to vin and vout is not driven.
 
 Running the self-test
 ---------------------
@@ -243,7 +243,7 @@ These rows are not met on the extracted third core. The figures come from ``sign
 
 - At -20 C the output settles 19 to 46 us after enable, against 20 us, the slowest at the slow corner. At 85 C it settles in 14 to 28 us. The schematic settles in 15 to 16 us at the slow corner and -20 C, so most of the difference is the drawn wiring on the core's bias mirror gate.
 - After a re-enable that follows 3 us low, the output settles in up to 36 us at -20 C and 26 us at 85 C. Re-enables after longer times low, from a partly discharged output, settle more slowly (failing).
-- After a 10 us supply ramp with en tied to vin and a 10 uA resistive load, the output settles in up to 31 us at -20 C and at the slow corner and 85 C, and peaks at up to 1.35 V at 85 C (fast and tt corners), above the window's 1.30 V threshold. Ramps of 200 us with that load stay below 1.30 V. With no load at -20 C, ramps of 1 and 10 us fail by more: the latch is never set, and the output overshoots to about 1.5 V and settles several times later than 20 us.
+- After a 10 us supply ramp with en tied to vin and a 10 uA resistive load, the output settles in up to 31 us at -20 C and at the slow corner and 85 C, and peaks at up to 1.35 V at 85 C (fast and tt corners), above the window's 1.30 V threshold. Ramps of 200 us with that load stay below 1.30 V. With no load at -20 C a 10 us ramp fails by more, because the latch is never set and the OTA winds vctrl up (hand runs of the power-up deck without its load on the extracted core of 17466b8, the only ramp run without load): the output peaks at 1.529 V and has not settled 100 us after the ramp at tt, peaks at 1.500 V and settles in 69.8 us at the fast corner, and stays at 1.296 V but settles in 43.8 us at the slow corner. Faster ramps give the bias less time and were not run.
 - The supply rejection at 100 kHz is 12 to 19 dB, against the stretch goal of 20 dB, and the quiescent current at the slow corner and 85 C is 6.3 uA against the stretch goal of 6 uA.
 
 The sequencer's routed layout is timed at the slow and fast corners with a 5 % derate, and its flow's own ``make lvs`` is not run, because the kit's deck cannot read a resistor of the cells' CDL. The sequencer's layout is therefore checked for routing and timing only.

@@ -237,9 +237,9 @@ Cause
 
    The core as built, schematic: no cycle and held within 3.9 mV of sense in 112 mismatch samples of the hand deck (16 at each of -20 and 85 C for two seeds at the slow corner, for one seed at the fast corner, and 8 at each temperature at tt).
 
-   With the pair in the bias row, every row above it moved up by 4 um, and the extracted start-up at the slow corner and -20 C settled in 48.1, 46.3 and 47.1 us (no load, 2 mA, 10 uA current load; CI's run of the first commit of this change) against 47.1, 44.6 and 45.3 us before. In hand runs of the extracted decks of this change, disconnecting the starvation sink, its floor or its MP copy, holding the shortfall off while the latch is set, or taking 1.5 % of the wiring capacitance off vout and fold each moved the figure by less than 0.2 us, so the growth followed the rows' new places, not a device of the change. The pair now sits in the top row on its own well, and the sense diode moved to the preset row, so the rows below the top one keep their former places: 45.7, 43.5 and 44.5 us (hand runs, extracted).
+   With the pair in the bias row, every row above it moved up by 4 um, and the extracted start-up at the slow corner and -20 C settled in 48.1, 46.3 and 47.1 us (no load, 2 mA, 10 uA current load; CI's run of the first commit of this change) against 47.1, 44.6 and 45.3 us before. In hand runs of the extracted decks of this change, disconnecting the starvation sink, its floor or its MP copy, holding the shortfall off while the latch is set, or taking 1.5 % of the wiring capacitance off vout and fold each moved the figure by less than 0.2 us, so the growth followed the rows' new places, not a device of the change. Each extra body and track in a row lifts its devices further above the row's taps: the pair in the top row, first with its mirror and then with the sense diode's 5 um fingers beside it, put n diffusion more than 15 um from its tap (LU.2 in Magic). The pair now sits in the top row on its own well, and the mirror and the sense diode moved to the preset row, so the rows below the top one keep their former places: 45.7, 43.5 and 44.5 us (hand runs, extracted).
 
-   In CI's run of 17466b8 (extracted) ``release_noload`` reads 0.00 mV in every case, the step recovers in 0.08 to 1.26 us, the release overshoot and dip are at most 143.1 and 144.4 mV (fast corner), and the undershoot at most 137.7 mV. The start-up rows read 45.7 and 44.5 us, power-up 31.4 us and re-enable 35.8 us (35.81 against 35.79 us in a hand run of the core before this change). A 10 us power-up ramp at the slow corner and 85 C now also misses (31.2 us, see below). The hand decks of the line step (slow corner, -20 C) and the self-test leg sequence (slow corner, 85 C) at no load read 0 mV on the final drawing, extracted.
+   In CI's run of 17466b8 (extracted) ``release_noload`` reads 0.00 mV in every case, the step recovers in 0.08 to 1.26 us, the release overshoot and dip are at most 143.1 and 144.4 mV (fast corner), and the undershoot at most 137.7 mV. The start-up rows read 45.7 and 44.5 us, power-up 31.4 us and re-enable 35.8 us (35.81 against 35.79 us in an extracted hand run of the core before this change). A 10 us power-up ramp at the slow corner and 85 C now also misses (31.2 us, see below). The hand decks of the line step (slow corner, -20 C) and the self-test leg sequence (slow corner, 85 C) at no load read 0 mV on the final drawing, extracted.
 
 Limits still missed on the third core
 -------------------------------------
@@ -255,7 +255,7 @@ Start-up, re-enable and power-up at -20 C (``startup_settling``, ``startup_curre
    6. A start-up sink on ib while the latch is set and nref_d is low, with the drawn core's wiring capacitance added to the schematic: 27.6 us at the slow corner, but a 1.465 V peak at the fast corner and -20 C (section Third core).
    7. A 1.5 pF enable kick, with the same capacitance added: 44.3 us at the slow corner and -20 C (section Third core).
 
-   Re-enable after 3 us low and power-up after a 10 us ramp follow the same path (35.8 and 31.4 us extracted at the slow corner and -20 C). Every 85 C case at tt and fast settles in 12.7 to 17.4 us. After a 10 us ramp at the slow corner and 85 C the latch cleared with vout at 0.59 V, and vout then rose at about 20 mV/us through the OTA (31.2 us; within 20 us in CI's run of f2261f7, before the no-load fix). That clear is gated only by vout above an NMOS threshold, so it races the ramp. The review of the third core names the next step: 0.2 uA into the ib diode, and the boost, preset, lock and power-on copies moved onto a diode of their own.
+   Re-enable after 3 us low and power-up after a 10 us ramp follow the same path (35.8 and 31.4 us extracted at the slow corner and -20 C). Every 85 C case at tt and fast settles in 12.7 to 17.4 us. After a 10 us ramp at the slow corner and 85 C the latch cleared with vout at 0.59 V, and vout then rose at about 20 mV/us through the OTA (31.2 us; within 20 us in CI's run of f2261f7, before the no-load fix). That clear is gated only by vout above an NMOS threshold, so it races the ramp. With no load at -20 C and a 10 us ramp the latch is never set at all (hand runs of the power-up deck without its load on the extracted core of 17466b8): at tt armed reaches only 0.22 V while vin passes 0.9 V, vout stands at 0.6 to 0.7 V while vctrl winds up to 0.99 V, and the output then overshoots to 1.529 V and still swings 1.19 to 1.25 V 100 us after the ramp. The fast corner peaks at 1.500 V and settles in 69.8 us, and the slow corner settles in 43.8 us with a 1.296 V peak. No change has been tried on this case. The review of the third core names the next step: 0.2 uA into the ib diode, and the boost, preset, lock and power-on copies moved onto a diode of their own.
 
 Power-up peak at 85 C (``powerup_peak``)
    After a 10 us supply ramp with en tied to vin and a 10 uA resistive load the output peaks at 1.350 V at the fast corner and 1.337 V at tt, both at 85 C, extracted. Every other case with that load stays within 1.287 V. In the waveform of CI's run of f2261f7 at the fast corner and 85 C, the pass gate lags the ramp while ib is still coming up (pg at 1.32 V with vin at 1.76 V), so MP charges vout to 1.25 V at 9 us and 1.34 V at 10 us, while the latch is still set, and the latch then clears with vout above its target. A pull-up of the pass gate to vin until the bias runs is the likely fix. No change has been tried on this row yet.

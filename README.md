@@ -29,7 +29,7 @@ The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), is the user guide for a
 
 The core `ldo_core` is drawn (see Layout below), and every row is simulated with the core extracted from its layout, capacitance only. The other blocks are simulated from their schematics with the estimated wire loads of `livfold.spice`. The three locked corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -20 C, high resistance and capacitance) and fast (ff, 1.95 V, 85 C, low resistance and capacitance).
 
-Every extracted figure below comes from `signoff run signoff/livfold.toml` in CI's run of commit 17466b8 on a clean clone with an empty HOME, the same run from which `doc/electrical.py` generated the datasheet's tables `doc/electrical.rst` and `doc/model_parameters.rst`. The schematic column gives the worst value of the transient rows in `signoff sim --schematic` runs of the same netlist at tt, slow and fast, made after that CI run. The worst column gives the worst value over every corner, condition and mismatch sample with its place. Rows marked open are listed in `signoff/pending`.
+Every extracted figure below comes from `signoff run signoff/livfold.toml` in CI's run of commit 17466b8 on a clean clone with an empty HOME, the same run from which `doc/electrical.py` generated the datasheet's tables `doc/electrical.rst` and `doc/model_parameters.rst`. The schematic column gives the worst value of the transient rows in `signoff sim --schematic` runs of the same netlist at tt, slow and fast, made during that CI run. The worst column gives the worst value over every corner, condition and mismatch sample with its place. Rows marked open are listed in `signoff/pending`.
 
 | row | limit | extracted, tt | extracted, worst | schematic, worst | status |
 |---|---|---|---|---|---|
