@@ -169,6 +169,8 @@ set gate_strap {rgate pass pg 1 1}
 
 # MIM capacitors, split into square units of at most 30 um a side
 # name top bottom w l columns rows shelf, with the schematic's w and l
+# Shelf 0 is the lower line, 1 the upper line over the last lower array, and 2 the lower line past
+# the last lower array, in the room that the upper line leaves over the rows' right ends.
 set capacitors {
     {xc_ctrl vctrl vss 90 90 3 3 0}
     {xc_comp vout fold 70 70 5 2 0}
@@ -178,6 +180,7 @@ set capacitors {
     {xc_miller vout pass 35 35 2 2 1}
     {xc_held held vss 22 22 1 1 1}
     {xc_lock lock vss 5 5 1 1 1}
+    {xc_set armed vin 8.5 8.5 1 1 2}
 }
 
 # Floorplan, rows from the bottom, each a list of segments from the left
@@ -207,6 +210,15 @@ set floorplan {
 set ports {vin vout vref vfb ib en vss}
 set wide_nets {vin vout vss}
 set fast_nets {fold pg pass rise lift}
+
+# The latch's two nodes never run side by side. In each row the first of the shield nets that is there
+# stands between their tracks, or else a free level, and the first node's spine stands last, beside
+# the supply. Side by side they coupled by 74 fF, which slowed every flip of the latch and held the
+# boosts' source switches on for about 60 ns after their diode switches had opened. The shields are
+# quiet while the latch flips. The enable nets are not: with en_on as the shield, 39 fF from en_on
+# to armedb lengthened start-up at the slow corner by up to 9 us.
+set latch_pair {armed armedb}
+set latch_shields {vout clear}
 
 # Nets whose lower and upper tracks are joined inside their row, in the gap between two segments, so
 # that they need no spine. The pull-up's mirror gate and the starvation level are slow to recharge
@@ -247,6 +259,20 @@ proc via2_at {x1 x2 y half} {
 
 proc via3_at {x1 x2 y1 y2} {
     rect via3 [+ $x1 0.1] [+ $y1 0.05] [- $x2 0.1] [- $y2 0.05]
+}
+
+# Put a shield net, or an empty name for a free level, after the first net of the latch pair and the
+# second net after it, where the list holds both
+proc shield_pair {nets} {
+    global latch_pair latch_shields
+    lassign $latch_pair first second
+    if {$first ni $nets || $second ni $nets} {return $nets}
+    set shield ""
+    foreach net $latch_shields {
+        if {$net in $nets} {set shield $net; break}
+    }
+    set rest [lmap net $nets {expr {$net in [list $second $shield] ? [continue] : $net}}]
+    return [linsert $rest [+ [lsearch -exact $rest $first] 1] $shield $second]
 }
 
 # Read the rectangles of a saved cell, by layer, in um
@@ -571,8 +597,8 @@ foreach row $floorplan {
             lappend upper {*}[dict get $item gates]
         }
     }
-    set lower [lsort -unique $lower]
-    set upper [lsort -unique $upper]
+    set lower [shield_pair [lsort -unique $lower]]
+    set upper [shield_pair [lsort -unique $upper]]
 
     # Tap levels, one for each body in the row, clear of the wells of the row below
     set level [dict create]
@@ -584,13 +610,13 @@ foreach row $floorplan {
     }
     set y [- $y 0.3]
     foreach net $lower {
-        dict set level lower,$net [+ $y 0.46]
+        if {$net ne ""} {dict set level lower,$net [+ $y 0.46]}
         set y [+ $y 0.62]
     }
     set diff [+ $y 0.5 [* $bottom_bars 0.6]]
     set y [+ $diff $height 0.48 0.6]
     foreach net $upper {
-        dict set level upper,$net $y
+        if {$net ne ""} {dict set level upper,$net $y}
         set y [+ $y 0.6]
     }
     set top [- $y 0.44]
@@ -810,13 +836,19 @@ set buses {}
 set straps {}
 set lower [lsearch -all -inline -index 7 $capacitors 0]
 set upper [lsearch -all -inline -index 7 $capacitors 1]
+set beside [lsearch -all -inline -index 7 $capacitors 2]
 set cap_x 0.0
-set shelf_y [+ 1.6 [* 2.2 [llength $lower]]]
+set shelf_y [+ 1.6 [* 2.2 [+ [llength $lower] [llength $beside]]]]
 set level 0
 foreach cap $lower {
     lassign [draw_cap $cap $cap_x $shelf_y [+ 1.0 [* 2.2 $level]]] width height
     set last_x $cap_x
     set last_top [+ $shelf_y $height]
+    set cap_x [+ $cap_x $width 3.0]
+    incr level
+}
+foreach cap $beside {
+    lassign [draw_cap $cap $cap_x $shelf_y [+ 1.0 [* 2.2 $level]]] width height
     set cap_x [+ $cap_x $width 3.0]
     incr level
 }
@@ -872,6 +904,7 @@ dict for {net ys} $spans {
 set inner [lmap net $fast_nets {expr {$net in $spine_nets ? $net : [continue]}}]
 set outer [lmap net $wide_nets {expr {$net in $spine_nets ? $net : [continue]}}]
 set middle [lsort [lmap net $spine_nets {expr {$net in $inner || $net in $outer ? [continue] : $net}}]]
+set middle [concat [lsearch -all -inline -not -exact $middle [lindex $latch_pair 0]] [lindex $latch_pair 0]]
 set spine_nets [concat $inner $middle $outer]
 
 # Give each spine the innermost column that is free over its span
