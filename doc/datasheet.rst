@@ -143,7 +143,7 @@ The regulator needs no external capacitor. Do not add a large capacitor on vout 
 Enabling the regulator
 ----------------------
 
-Raise en to vin, or tie en to vin. A start-up latch is set while en is low and also at power-on, while the bias runs and vout is below about 0.5 V, so both connections start the same way when the supply ramps slowly. With en tied to vin, a supply ramp of 10 us or faster with no load at -20 C leaves the latch cleared; the output then overshoots to about 1.5 V at the typical and fast corners and settles far later than 20 us at every corner (failing, see Known limits). The beta multiplier leaves its zero state, a start-up sink and a preset of vctrl bring vout toward its set point, and the latch clears when vout first reaches it. At 85 C the output settles within 2 % in 14 to 28 us, and at -20 C in 19 to 46 us, the slowest at the slow corner (extracted core, in the run that the electrical table names; see Known limits). When en rises with the supply already settled, the output stays below 1.30 V after enable at every corner. Start a self-test no sooner than 60 us after enable. With en low, the bias is off, the pass gate is pulled to vin and vout is not driven.
+Raise en to vin, or tie en to vin. A start-up latch is set while en is low, and at power-on a capacitor from its node to vin sets it as the supply ramps, backed by a power-on set while the bias runs and vout is below about 0.5 V, so both connections start the same way. The beta multiplier leaves its zero state, a start-up sink and a preset of vctrl bring vout toward its set point, and the latch clears when vout first reaches it. At 85 C the output settles within 2 % in 14 to 28 us, and at -20 C in 19 to 46 us, the slowest at the slow corner (extracted core, in the run that the electrical table names; see Known limits). When en rises with the supply already settled, the output stays below 1.30 V after enable at every corner. Start a self-test no sooner than 60 us after enable. With en low, the bias is off, the pass gate is pulled to vin and vout is not driven.
 
 Running the self-test
 ---------------------
@@ -231,7 +231,7 @@ The gate slew is taken on a ramp of the same slope as the step, because the rate
 Layout
 ------
 
-Only the regulator core ``ldo_core`` is drawn. It measures 308 by 136 um (40,080 um2 in ``signoff run signoff/ldo_core.toml``), with its ports labelled on metal3 at the right edge. The output capacitor (about 50,000 um2 of cap_mim_m3_1), the divider, the bias and the self-test blocks are schematic, and their area is not included. The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/run.sh``), which placed it on a die of about 72 by 72 um in the runs made while the flow was built.
+Only the regulator core ``ldo_core`` is drawn. It measures 308 by 138 um (40,634 um2 in ``signoff run signoff/ldo_core.toml``), with its ports labelled on metal3 at the right edge. The output capacitor (about 50,000 um2 of cap_mim_m3_1), the divider, the bias and the self-test blocks are schematic, and their area is not included. The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/run.sh``), which placed it on a die of about 72 by 72 um in the runs made while the flow was built.
 
 .. image:: ldo_core_layout.png
    :alt: layout of ldo_core
@@ -243,7 +243,7 @@ These rows are not met on the extracted third core. The figures come from ``sign
 
 - At -20 C the output settles 19 to 46 us after enable, against 20 us, the slowest at the slow corner. At 85 C it settles in 14 to 28 us. The schematic settles in 15 to 16 us at the slow corner and -20 C, so most of the difference is the drawn wiring on the core's bias mirror gate.
 - After a re-enable that follows 3 us low, the output settles in up to 36 us at -20 C and 26 us at 85 C. Re-enables after longer times low, from a partly discharged output, settle more slowly (failing).
-- After a 10 us supply ramp with en tied to vin and a 10 uA resistive load, the output settles in up to 31 us at -20 C and at the slow corner and 85 C, and peaks at up to 1.35 V at 85 C (fast and tt corners), above the window's 1.30 V threshold. Ramps of 200 us with that load stay below 1.30 V. With no load at -20 C a 10 us ramp fails by more, because the latch is never set and the OTA winds vctrl up (hand runs of the power-up deck without its load on the extracted core of 17466b8, the only ramp run without load): the output peaks at 1.529 V and has not settled 100 us after the ramp at tt, peaks at 1.500 V and settles in 69.8 us at the fast corner, and stays at 1.296 V but settles in 43.8 us at the slow corner. Faster ramps give the bias less time and were not run.
+- After a 10 us supply ramp with en tied to vin and a 10 uA resistive load, the output settles in up to 30 us at -20 C (the slow corner; 10 to 17 us at tt and fast) and within 9 us at 85 C, and peaks at up to 1.345 V at 85 C (fast and tt corners), above the window's 1.30 V threshold. Ramps of 200 us with that load stay below 1.29 V. With no load a 10 us ramp behaves alike (hand runs of the power-up deck without its load on the extracted core of 5f0177f, the only ramp run without load): at -20 C it settles in 11.2, 17.8 and 31.8 us (fast, tt, slow) with peaks within 1.285 V, and at 85 C it peaks at 1.352, 1.343 and 1.269 V. Faster ramps give the bias less time and were not run.
 - The supply rejection at 100 kHz is 12 to 19 dB, against the stretch goal of 20 dB, and the quiescent current at the slow corner and 85 C is 6.3 uA against the stretch goal of 6 uA.
 
 The sequencer's routed layout is timed at the slow and fast corners with a 5 % derate, and its flow's own ``make lvs`` is not run, because the kit's deck cannot read a resistor of the cells' CDL. The sequencer's layout is therefore checked for routing and timing only.

@@ -239,7 +239,26 @@ Cause
 
    With the pair in the bias row, every row above it moved up by 4 um, and the extracted start-up at the slow corner and -20 C settled in 48.1, 46.3 and 47.1 us (no load, 2 mA, 10 uA current load; CI's run of the first commit of this change) against 47.1, 44.6 and 45.3 us before. In hand runs of the extracted decks of this change, disconnecting the starvation sink, its floor or its MP copy, holding the shortfall off while the latch is set, or taking 1.5 % of the wiring capacitance off vout and fold each moved the figure by less than 0.2 us, so the growth followed the rows' new places, not a device of the change. Each extra body and track in a row lifts its devices further above the row's taps: the pair in the top row, first with its mirror and then with the sense diode's 5 um fingers beside it, put n diffusion more than 15 um from its tap (LU.2 in Magic). The pair now sits in the top row on its own well, and the mirror and the sense diode moved to the preset row, so the rows below the top one keep their former places: 45.7, 43.5 and 44.5 us (hand runs, extracted).
 
-   In CI's run of 17466b8 (extracted) ``release_noload`` reads 0.00 mV in every case, the step recovers in 0.08 to 1.26 us, the release overshoot and dip are at most 143.1 and 144.4 mV (fast corner), and the undershoot at most 137.7 mV. The start-up rows read 45.7 and 44.5 us, power-up 31.4 us and re-enable 35.8 us (35.81 against 35.79 us in an extracted hand run of the core before this change). A 10 us power-up ramp at the slow corner and 85 C now also misses (31.2 us, see below). The hand decks of the line step (slow corner, -20 C) and the self-test leg sequence (slow corner, 85 C) at no load read 0 mV on the final drawing, extracted.
+   In CI's run of 17466b8 (extracted) ``release_noload`` reads 0.00 mV in every case, the step recovers in 0.08 to 1.26 us, the release overshoot and dip are at most 143.1 and 144.4 mV (fast corner), and the undershoot at most 137.7 mV. The start-up rows read 45.7 and 44.5 us, power-up 31.4 us and re-enable 35.8 us (35.81 against 35.79 us in an extracted hand run of the core before this change). A 10 us power-up ramp at the slow corner and 85 C then also missed (31.2 us, next section). The hand decks of the line step (slow corner, -20 C) and the self-test leg sequence (slow corner, 85 C) at no load read 0 mV on the final drawing, extracted.
+
+Power-up latch left to the wiring (``powerup_settling``, ``powerup_peak``)
+------------------------------------------------------------------------
+
+After the no-load fix, a 10 us supply ramp with en tied to vin at the slow corner and 85 C settled 31.2 us after the ramp (CI's run of 17466b8, extracted). Nothing set or cleared the latch during the ramp: the power-on set needs ib, which comes up late, and the clear needs turn. armed and armedb rose together to about a third of vin, and the wiring decided: armed's wiring held it nearer vss than armedb's, so the latch came up cleared with vout at 0.59 V, and vout rose through the OTA alone. At -20 C the power-on set caught the latch only after vout had sagged to 0.33 V (31.4 us), and with no load the latch was never set. Each run below is a hand run of CI's extracted power-up, start-up and re-enable decks, either on the extracted core with its wiring capacitors edited or on a new drawing, as it says.
+
+Cause
+   The latch had no defined state at power-up, and its two nodes ran side by side in five rows and in adjacent spines, 74 fF of coupling. At the clear this coupling held armedb low for about 60 ns after armed had started to fall, so the boosts' source switches stayed on after their diode switches had opened, and nref_d and vcas jumped by 40 and 25 mV (tt, 85 C, with the capacitors of attempt 1), pulling the pass gate down while vout was still rising.
+
+   1. 50 fF from armed to vin and 50 fF from armedb to vss (edited core): the latch came up set, and the slow 85 C case settled in 8.9 us, but the power-up peak at the fast corner and 85 C rose from 1.350 to 1.355 V, since armedb's capacitor lengthened the clear.
+   2. The armed capacitor alone: 1.350 V at the fast corner (0.2 mV more), but 1.339 against 1.337 V at tt and 85 C.
+   3. The armed-armedb coupling cut from 74 to 5 fF (edited core): the 85 C peaks fell by 10 to 12 mV. With 145 fF from armed to vin as well, every 10 us ramp set the latch, the worst case settled in 29.4 us and the peak was 1.339 V, and the slow-corner start-up with 2 mA settled in 34.7 us against 43.5 us.
+   4. Drawn with armed's tracks at the top of each row and its spine beside the supply, and the capacitor in the upper line: the coupling fell below 5 fF, but armed now ran beside turn (21 fF) and vcas (21 fF), and the 200 us ramps peaked at 1.302 V, over the 1.30 V limit.
+   5. A free level below armed's top tracks: start-up and re-enable grew by up to 1.1 us, and two start-up cases at -20 C by 5.0 and 6.7 us. In the edited core, armed-turn at 10.7 fF alone took the slow-corner start-up with 2 mA from 34.7 to 43.7 us, and armed-vcas at 12 fF alone the re-enable at 85 C from 19.6 to 25.6 us: falling armed pulls turn down against its 0.1 uA source and delays the clear.
+   6. armed lowest and armedb highest in each row, each with a free level: 7 fF, but the area grew to 44,680 um2 and the start-up to 46.9 us.
+   7. en_on between them: start-up up to 9 us longer. en_on swings at enable, and 39 fF from en_on to armedb (edited core) kicked armedb up by about 0.4 V while the latch is meant to be set.
+   8. The capacitor in the upper line added a bus level and lengthened every track to the spines by 13 um: start-up 46.9 us at the slow corner and -20 C with the routing unchanged. It now stands in the lower line past xc_comp, where the spines keep their places.
+
+   Built: xc_set (145 fF) from armed to vin; vout or clear, or a free level where neither is in the row, between armed's and armedb's tracks; armed's spine beside the supply. The coupling is 18 fF, and the area 40,634 um2. In CI's run of 5f0177f (extracted) power-up settles in at most 29.6 us (slow corner, -20 C), 8.9 us at the slow corner and 85 C, and peaks at 1.345 V (fast corner, 85 C); start-up reads 45.6 and 44.5 us, re-enable 35.4 us, and every other row holds. In 8 mismatch samples of the slow -20 C ramp (hand runs, extracted) armed stood at vin at the end of the ramp and cleared at the first crossing, and 8 samples at 85 C settled within 16.4 us. The edited core of attempt 3 shows what further separation would give the start-up.
 
 Limits still missed on the third core
 -------------------------------------
@@ -255,10 +274,10 @@ Start-up, re-enable and power-up at -20 C (``startup_settling``, ``startup_curre
    6. A start-up sink on ib while the latch is set and nref_d is low, with the drawn core's wiring capacitance added to the schematic: 27.6 us at the slow corner, but a 1.465 V peak at the fast corner and -20 C (section Third core).
    7. A 1.5 pF enable kick, with the same capacitance added: 44.3 us at the slow corner and -20 C (section Third core).
 
-   Re-enable after 3 us low and power-up after a 10 us ramp follow the same path (35.8 and 31.4 us extracted at the slow corner and -20 C). Every 85 C case at tt and fast settles in 12.7 to 17.4 us. After a 10 us ramp at the slow corner and 85 C the latch cleared with vout at 0.59 V, and vout then rose at about 20 mV/us through the OTA (31.2 us; within 20 us in CI's run of f2261f7, before the no-load fix). That clear is gated only by vout above an NMOS threshold, so it races the ramp. With no load at -20 C and a 10 us ramp the latch is never set at all (hand runs of the power-up deck without its load on the extracted core of 17466b8): at tt armed reaches only 0.22 V while vin passes 0.9 V, vout stands at 0.6 to 0.7 V while vctrl winds up to 0.99 V, and the output then overshoots to 1.529 V and still swings 1.19 to 1.25 V 100 us after the ramp. The fast corner peaks at 1.500 V and settles in 69.8 us, and the slow corner settles in 43.8 us with a 1.296 V peak. No change has been tried on this case. The review of the third core names the next step: 0.2 uA into the ib diode, and the boost, preset, lock and power-on copies moved onto a diode of their own.
+   Re-enable after 3 us low and power-up after a 10 us ramp follow the same path (35.4 and 29.6 us extracted at the slow corner and -20 C). Every 85 C case at tt and fast settles in 12.5 to 17.4 us. Until the latch had its set capacitor (section Power-up latch left to the wiring), a 10 us ramp left it cleared at the slow corner and 85 C, and with no load at -20 C it was never set (1.529 V peak at tt on the extracted core of 17466b8). The review of the third core names the next step: 0.2 uA into the ib diode, and the boost, preset, lock and power-on copies moved onto a diode of their own.
 
 Power-up peak at 85 C (``powerup_peak``)
-   After a 10 us supply ramp with en tied to vin and a 10 uA resistive load the output peaks at 1.350 V at the fast corner and 1.337 V at tt, both at 85 C, extracted. Every other case with that load stays within 1.287 V. In the waveform of CI's run of f2261f7 at the fast corner and 85 C, the pass gate lags the ramp while ib is still coming up (pg at 1.32 V with vin at 1.76 V), so MP charges vout to 1.25 V at 9 us and 1.34 V at 10 us, while the latch is still set, and the latch then clears with vout above its target. A pull-up of the pass gate to vin until the bias runs is the likely fix. No change has been tried on this row yet.
+   After a 10 us supply ramp with en tied to vin and a 10 uA resistive load the output peaks at 1.345 V at the fast corner and 1.335 V at tt, both at 85 C, extracted. Every other case with that load stays within 1.284 V. In the waveform of CI's run of f2261f7 at the fast corner and 85 C, the pass gate lags the ramp while ib is still coming up (pg at 1.32 V with vin at 1.76 V), so MP charges vout to 1.25 V at 9 us and 1.34 V at 10 us, while the latch is still set, and the latch then clears with vout above its target. A pull-up of the pass gate to vin until the bias runs is the likely fix. No change has been tried on this row yet.
 
 Recovery and release on the second core (``step_recovery``, ``release_overshoot``, ``release_dip``, ``startup_peak``, ``output_accuracy``)
    The second core's schematic met all of these, and its extracted core read 8.9 to 17.9 us, 142 to 154 mV, 140 to 182 mV, up to 1.326 V and 3.14 % in one sample. After an edge MC was cut off and the pass gate moved only with the fold sink's 0.4 uA of net current, and the drawn rise sense answered later. A pull-up at twelve times (release 156.0 mV at the fast corner, schematic) and a larger keeper margin (168.5 mV) were both worse. The third core meets every one of them on its extracted core (section Third core).

@@ -29,7 +29,7 @@ The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), is the user guide for a
 
 The core `ldo_core` is drawn (see Layout below), and every row is simulated with the core extracted from its layout, capacitance only. The other blocks are simulated from their schematics with the estimated wire loads of `livfold.spice`. The three locked corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -20 C, high resistance and capacitance) and fast (ff, 1.95 V, 85 C, low resistance and capacitance).
 
-Every extracted figure below comes from `signoff run signoff/livfold.toml` in CI's run of commit 17466b8 on a clean clone with an empty HOME, the same run from which `doc/electrical.py` generated the datasheet's tables `doc/electrical.rst` and `doc/model_parameters.rst`. The schematic column gives the worst value of the transient rows in `signoff sim --schematic` runs of the same netlist at tt, slow and fast, made during that CI run. The worst column gives the worst value over every corner, condition and mismatch sample with its place. Rows marked open are listed in `signoff/pending`.
+Every extracted figure below comes from `signoff run signoff/livfold.toml` in CI's run of commit 5f0177f on a clean clone with an empty HOME, the same run from which `doc/electrical.py` generated the datasheet's tables `doc/electrical.rst` and `doc/model_parameters.rst`. The schematic column gives the worst value of the transient rows in `signoff sim --schematic` runs of the same netlist at tt, slow and fast, made on the same commit after that CI run. The worst column gives the worst value over every corner, condition and mismatch sample with its place. Rows marked open are listed in `signoff/pending`.
 
 | row | limit | extracted, tt | extracted, worst | schematic, worst | status |
 |---|---|---|---|---|---|
@@ -37,38 +37,38 @@ Every extracted figure below comes from `signoff run signoff/livfold.toml` in CI
 | quiescent current, slow at 85 C (stretch) | at most 6 uA |  | 6.28 uA |  | missed, stretch |
 | line drop at 2 mA, 1.8 V to 1.5 V input | at most 20 mV | 0.53 mV | 0.59 mV (slow) |  | met |
 | load regulation, 10 uA to 2 mA | at most 30 mV | 0.07 mV | 0.16 mV (fast) |  | met |
-| undershoot, 10 uA to 2 mA in 1 us | at most 150 mV | 126.5 mV | 137.7 mV (fast) | 120.5 mV (fast) | met |
-| step recovery to 2 % after the load edge | at most 10 us | 0.65 us | 1.26 us (slow) | 0.32 us (tt) | met |
-| output through a 1.5 to 1.8 V line step and back, 2 mA | 1.10 to 1.30 V | 1.137 V | 1.273 V (slow) | 1.269 V (slow) | met |
+| undershoot, 10 uA to 2 mA in 1 us | at most 150 mV | 125.2 mV | 136.1 mV (fast) | 120.5 mV (fast) | met |
+| step recovery to 2 % after the load edge | at most 10 us | 0.66 us | 1.28 us (slow) | 0.32 us (tt) | met |
+| output through a 1.5 to 1.8 V line step and back, 2 mA | 1.10 to 1.30 V | 1.137 V | 1.272 V (slow) | 1.269 V (slow) | met |
 | supply rejection at 1 kHz, 2 mA | at least 35 dB | 54.7 dB | 51.7 dB (slow) |  | met |
-| supply rejection at 100 kHz, 2 mA (stretch) | at least 20 dB | 12.6 dB | 11.9 dB (fast) |  | missed, stretch |
-| phase margin at 10 uA and 2 mA | at least 45 deg | 60.6 deg | 52.1 deg (fast 10u) |  | met |
-| phase margin at no load (design figure, stretch) | at least 45 deg | 56.4 deg | 45.3 deg (fast) |  | met, stretch |
-| output error at 10 uA, 20 mismatch samples a corner | at most 3 % | 1.85 % | 2.45 % (slow sample 14) |  | met |
-| start-up settling to 2 %, 0 and 2 mA, -20 and 85 C | at most 20 us | 31.7 us | 45.7 us (slow 0 -20) | 15.5 us (slow 2m -20) | open |
+| supply rejection at 100 kHz, 2 mA (stretch) | at least 20 dB | 12.7 dB | 11.9 dB (fast) |  | missed, stretch |
+| phase margin at 10 uA and 2 mA | at least 45 deg | 60.9 deg | 52.6 deg (fast 10u) |  | met |
+| phase margin at no load (design figure, stretch) | at least 45 deg | 56.7 deg | 45.8 deg (fast) |  | met, stretch |
+| output error at 10 uA, 20 mismatch samples a corner | at most 3 % | 1.80 % | 2.42 % (slow sample 18) |  | met |
+| start-up settling to 2 %, 0 and 2 mA, -20 and 85 C | at most 20 us | 31.7 us | 45.6 us (slow 0 -20) | 15.5 us (slow 2m -20) | open |
 | start-up settling with a 10 uA current load from enable | at most 20 us | 31.4 us | 44.5 us (slow 10u load -20) | 16.0 us (slow 10u load -20) | open |
 | bias branch 20 us after enable | at least 50 nA | 173.9 nA | 151.6 nA (slow 2m -20) | 151.6 nA (slow 2m -20) | met |
 | settled output after start-up | 1.10 to 1.30 V | 1.216 V | 1.225 V (slow 0 -20) | 1.216 V (slow 0 -20) | met |
-| output peak after enable | at most 1.30 V | 1.282 V | 1.288 V (slow 0 -20) | 1.226 V (slow 0 -20) | met |
-| output peak after enable with a 10 uA current load | at most 1.30 V | 1.272 V | 1.275 V (slow 10u load -20) | 1.217 V (tt 10u load -20) | met |
-| power-up settling with en tied to vin and 10 uA, 10 and 200 us ramps | at most 20 us | 24.1 us | 31.4 us (slow 10u -20) | 10.5 us (slow 10u -20) | open |
-| output peak through power-up with en tied to vin and 10 uA | at most 1.30 V | 1.337 V | 1.350 V (fast 10u 85) | 1.241 V (tt 10u 85) | open |
-| settling after 3 us low, 0 and 2 mA | at most 20 us | 32.0 us | 35.8 us (slow 2m -20) | 15.9 us (slow 2m -20) | open |
-| output peak after 3 us low | at most 1.30 V | 1.281 V | 1.286 V (slow 0 -20) | 1.227 V (slow 0 -20) | met |
+| output peak after enable | at most 1.30 V | 1.281 V | 1.284 V (slow 0 -20) | 1.227 V (slow 0 -20) | met |
+| output peak after enable with a 10 uA current load | at most 1.30 V | 1.271 V | 1.273 V (fast 10u load -20) | 1.217 V (tt 10u load -20) | met |
+| power-up settling with en tied to vin and 10 uA, 10 and 200 us ramps | at most 20 us | 16.7 us | 29.6 us (slow 10u -20) | 10.4 us (slow 10u -20) | open |
+| output peak through power-up with en tied to vin and 10 uA | at most 1.30 V | 1.335 V | 1.345 V (fast 10u 85) | 1.242 V (tt 10u 85) | open |
+| settling after 3 us low, 0 and 2 mA | at most 20 us | 32.1 us | 35.4 us (slow 2m -20) | 15.9 us (slow 2m -20) | open |
+| output peak after 3 us low | at most 1.30 V | 1.280 V | 1.282 V (slow 0 -20) | 1.228 V (slow 0 -20) | met |
 | no-load ripple, 110 us, -20, 27 and 85 C | at most 10 mV | 0.00 mV | 0.13 mV (slow -20) |  | met |
 | load leg error, 10 uA | at most 25 % | 1.59 % | 10.5 % (slow) |  | met |
 | load leg error, 0.5 mA | at most 25 % | 1.59 % | 10.9 % (slow) |  | met |
 | load leg error, 1 mA | at most 25 % | 1.60 % | 10.9 % (slow) |  | met |
 | load leg error, 1.5 mA | at most 25 % | 1.60 % | 10.9 % (slow) |  | met |
-| release overshoot, 2 mA to 10 uA in 1 us | at most 150 mV | 133.7 mV | 143.1 mV (fast) | 127.5 mV (fast) | met |
-| release dip after the overshoot | at most 150 mV | 129.9 mV | 144.4 mV (fast) | 104.9 mV (fast) | met |
+| release overshoot, 2 mA to 10 uA in 1 us | at most 150 mV | 133.6 mV | 142.9 mV (fast) | 127.5 mV (fast) | met |
+| release dip after the overshoot | at most 150 mV | 129.5 mV | 143.7 mV (fast) | 104.9 mV (fast) | met |
 | output swing 400 to 600 us after a 2 mA to no-load release, -20 and 85 C | at most 10 mV | 0.00 mV | 0.00 mV (every case) | 0.00 mV (every case) | met |
 | self-test pass, whole circuit at tt | pass | pass | pass |  | met |
-| self-test pass, every corner, 3 mismatch samples each | pass | pass | pass (fast sample 1) |  | met |
-| self-test cycles, start to pass flag | at most 200 | 148 | 148 (tt sample 3) |  | met |
+| self-test pass, every corner, 3 mismatch samples each | pass | pass | pass (tt sample 1) |  | met |
+| self-test cycles, start to pass flag | at most 200 | 148 | 148 (tt sample 1) |  | met |
 | self-test with the bias held off | fail at leg 1 | fail at leg 1 | fail at leg 1 (tt) |  | met |
-| model undershoot against the transistors | within 20 % | 4.44 % | 4.99 % (slow) |  | met |
-| model's own undershoot | at most 150 mV | 120.9 mV | 132.8 mV (fast) |  | met |
+| model undershoot against the transistors | within 20 % | 4.07 % | 4.68 % (slow) |  | met |
+| model's own undershoot | at most 150 mV | 120.1 mV | 131.8 mV (fast) |  | met |
 | sequencer testbench failures, around the models | 0 | 0 | 0 |  | met |
 | unknown sequencer outputs after reset, Icarus | 0 | 0 | 0 |  | met |
 | sequencer setup slack, ss_100C_1v40, 5 % derate | at least 0 ns | 496.2 ns | 496.2 ns |  | met |
@@ -81,9 +81,9 @@ The crossings of process, supply, temperature and passives beyond the three corn
 
 ## Layout
 
-`ldo_core` is drawn by `layout/ldo_core.tcl` from the kit's Magic device generators, and `make layout` writes it to `build/layout/ldo_core.gds`. It measures 308 by 136 um (40,080 um2 in `signoff run signoff/ldo_core.toml`), and its eight MIM capacitors hold 17,410 um2 of it. A device with nf fingers in the netlist is drawn as one generator strip of nf fingers, and every device size is kept in one list for each group at the top of the script. The OTA pair is drawn in ABBA order and its loads alternate, each with tied dummies at both ends. MC, the starvation sink's replica and the preset replica form one array of 38 fingers with dummies, with MC's fingers in the middle and the starvation replica's beside them, and MP is two strips of 100 fingers with every gate contacted at both ends. All capacitors are cap_mim_m3_1 units, Cc over the fold node's devices and the Miller and rise capacitors above the pass device.
+`ldo_core` is drawn by `layout/ldo_core.tcl` from the kit's Magic device generators, and `make layout` writes it to `build/layout/ldo_core.gds`. It measures 308 by 138 um (40,634 um2 in `signoff run signoff/ldo_core.toml`), and its nine MIM capacitors hold 17,482 um2 of it. A device with nf fingers in the netlist is drawn as one generator strip of nf fingers, and every device size is kept in one list for each group at the top of the script. The OTA pair is drawn in ABBA order and its loads alternate, each with tied dummies at both ends. MC, the starvation sink's replica and the preset replica form one array of 38 fingers with dummies, with MC's fingers in the middle and the starvation replica's beside them, and MP is two strips of 100 fingers with every gate contacted at both ends. All capacitors are cap_mim_m3_1 units, Cc over the fold node's devices and the Miller and rise capacitors above the pass device.
 
-The floorplan in the script lists the rows from the bottom, each as segments with their own body nets, so that the n and p devices of one node can share a row. Nets run on straight metal2 tracks in each row and on metal3 spines at the right edge, where the ports are labelled on metal3. Rows end flush right with the fast nodes (fold, pg, pass and rise) at their right ends and on the innermost spines. The cascode, the rise pull-up with its mirror and keeper, the starvation sink and the pass gate source stand beside MP's gate feed and the rgate strap, so pg stays within one row. The pull-up's mirror gate (lift) and the starvation level (shortfall) have no spine: each joins its two tracks in a gap between two segments of that row, because in a schematic run with the first redraw's extracted wiring added, taking away lift's 72 fF alone cut the tt release dip from 167 to 97 mV.
+The floorplan in the script lists the rows from the bottom, each as segments with their own body nets, so that the n and p devices of one node can share a row. Nets run on straight metal2 tracks in each row and on metal3 spines at the right edge, where the ports are labelled on metal3. Rows end flush right with the fast nodes (fold, pg, pass and rise) at their right ends and on the innermost spines. The cascode, the rise pull-up with its mirror and keeper, the starvation sink and the pass gate source stand beside MP's gate feed and the rgate strap, so pg stays within one row. The pull-up's mirror gate (lift) and the starvation level (shortfall) have no spine: each joins its two tracks in a gap between two segments of that row, because in a schematic run with the first redraw's extracted wiring added, taking away lift's 72 fF alone cut the tt release dip from 167 to 97 mV. The start-up latch's two nodes never run side by side: vout or clear, or a free level, stands between their tracks, and armed's spine stands beside the supply, because their 74 fF of coupling slowed every flip of the latch. The latch's set capacitor xc_set stands in the lower line past Cc, so that the spines keep their places.
 
 `signoff run signoff/ldo_core.toml` checks the layout with the kit's KLayout deck and Magic's full rules (zero errors), matches it against `circuits/ldo_core.spice` with Magic and Netgen, extracts it (capacitance only) and holds its quiescent current to the specification at tt. It also plants one layout fault (an array dummy tied to an inner column's net), which LVS must catch. `doc/ldo_core_layout.png` is a picture of the layout, made by `layout/plot.py` from the built GDS.
 
@@ -134,7 +134,7 @@ You need the tools below on PATH, the sky130A kit under `$PDK_ROOT` and OpenROAD
 | `make selftest-record` | runs the self-test on the real-number models at every start phase, fault and comparator delay, and writes `doc/selftest_record.rst` (outside CI) |
 | `make plots` | reruns the benches behind the datasheet's curves and draws them into `doc/` (outside CI) |
 
-`make check` is the test command, and CI (`.ci/run`) runs exactly it, then prints `signoff/pending`. On a clean clone with 8 cores and an empty HOME it took 40 minutes for commit 17466b8, the last 25 of them beside 57 schematic runs of the records, and 32 minutes for the commit before it, which ran alone. The `spec` stage took 1944 s of it, with the `release_noload` bench's six 800 us extracted runs.
+`make check` is the test command, and CI (`.ci/run`) runs exactly it, then prints `signoff/pending`. On a clean clone with 8 cores and an empty HOME it took 35 minutes for commit 5f0177f, which ran alone. The `spec` stage took 1695 s of it, with the `release_noload` bench's six 800 us extracted runs.
 
 ## Tools
 
@@ -167,6 +167,6 @@ You need the tools below on PATH, the sky130A kit under `$PDK_ROOT` and OpenROAD
 
 ## Status
 
-The whole specification is built. The circuit runs on transistors with the core drawn and extracted, its self-test passes at every corner, and the sequencer passes its testbench, its reset test and its flow. The third core meets the step recovery, the release overshoot and dip, the output accuracy and the start-up peak on the extracted core, which the second core missed, and it settles after a release to no load, where its first build cycled. Still missed on the extracted core are the settling after enable, re-enable and power-up at -20 C (and after a 10 us power-up ramp at the slow corner and 85 C), and the peak after a fast power-up with en tied to vin at 85 C. Each is listed in `signoff/pending` with its best figure, `doc/failures.rst` records every attempt, and CI prints the list. The crossings, the mismatch record and the datasheet's curves have not been rerun on the second or third core, and the findings of the third core's review in `doc/design_review.rst` are not fixed yet.
+The whole specification is built. The circuit runs on transistors with the core drawn and extracted, its self-test passes at every corner, and the sequencer passes its testbench, its reset test and its flow. The third core meets the step recovery, the release overshoot and dip, the output accuracy and the start-up peak on the extracted core, which the second core missed, and it settles after a release to no load, where its first build cycled. Still missed on the extracted core are the settling after enable, re-enable and power-up at -20 C, and the peak after a fast power-up with en tied to vin at 85 C. Each is listed in `signoff/pending` with its best figure, `doc/failures.rst` records every attempt, and CI prints the list. The crossings, the mismatch record and the datasheet's curves have not been rerun on the second or third core, and the findings of the third core's review in `doc/design_review.rst` are not fixed yet.
 
 The flow's own `make lvs` is not run, because the kit's deck cannot read a resistor of the cells' CDL, so the sequencer's layout is checked for routing and timing only.
