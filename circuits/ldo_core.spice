@@ -108,9 +108,8 @@ xn_block rise shortfall vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 
 * armed is set while the regulator is disabled, or at power-on (below), and cleared at the first
 * crossing, when turn rises. The start-up sink, the vctrl preset, the reference boosts and the rise
 * lock-out act only while it is set, so a later dip can never start them again. The holding
-* inverters are long, so the clear device wins. On the drawn core a supply ramp alone left the latch
-* cleared at the slow corner, because armed's wiring holds it nearer vss than armedb's; xc_set makes
-* it come up set.
+* inverters are long, so the clear device wins. The drawn wiring holds armed nearer vss than armedb,
+* so a fast supply ramp alone can leave the latch cleared; xc_set makes it come up set.
 xp_hold armed armedb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_hold armed armedb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_holdb armedb armed vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

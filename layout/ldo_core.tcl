@@ -213,10 +213,11 @@ set fast_nets {fold pg pass rise lift}
 
 # The latch's two nodes never run side by side. In each row the first of the shield nets that is there
 # stands between their tracks, or else a free level, and the first node's spine stands last, beside
-# the supply. Side by side they coupled by 74 fF, which slowed every flip of the latch and held the
-# boosts' source switches on for about 60 ns after their diode switches had opened. The shields are
-# quiet while the latch flips. The enable nets are not: with en_on as the shield, 39 fF from en_on
-# to armedb lengthened start-up at the slow corner by up to 9 us.
+# the supply. Side by side they couple by about 74 fF, which slows every flip of the latch and holds
+# the boosts' source switches on for about 60 ns after their diode switches have opened. The shields
+# are quiet while the latch flips. The enable nets are not: en_on as the shield couples 39 fF into
+# armedb, which in a hand edit of the extracted core took the start-up at the slow corner with 2 mA
+# from 35 to 43 us.
 set latch_pair {armed armedb}
 set latch_shields {vout clear}
 
